@@ -1,0 +1,70 @@
+# Samdriv build and test
+
+SHELL := /bin/bash
+BUILD := build
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COIL := spiral -turns 2 -outer 2000 -width 100 -space 50 -thick 20 -freq 50e6
+export TMPDIR := /tmp
+
+.PHONY: all views netlist coil synth typical test unit signoff pending steady clean
+
+all: views typical
+
+views: netlist coil synth
+
+netlist: $(NETLISTS)
+
+coil: $(BUILD)/coil/coil.spice
+
+synth: $(BUILD)/synth/sequencer.spice
+
+# Netlist one leaf. HOME needs an .xschem folder, or parallel runs can fail.
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $$HOME/.xschem
+	@echo "netlist $*"
+	@xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(@D) -N $(@F) $< >$@.log 2>&1 || { cat $@.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat $@.log; exit 1; }
+
+# Coil model that every duty bench includes
+$(BUILD)/coil/coil.spice: coil/spiral.tcl
+	@mkdir -p $(@D)
+	@echo "coil model"
+	tclsh coil/spiral.tcl $(COIL) >$@.model
+	awk '{ print } /^Rseries/ { rs = $$4 } END { if (rs == "") exit 1; print ".param coil_rs=" rs }' $@.model >$@.tmp
+	mv $@.tmp $@
+	@head -1 $@
+
+# Sequencer gates as SPICE
+$(BUILD)/synth/sequencer.spice: rtl/sequencer.sv synth/synth.tcl
+	@mkdir -p $(@D)
+	@echo "synthesise sequencer"
+	yosys -q -c synth/synth.tcl
+
+# Simulate the macro at the typical corner
+typical: views
+	@for bench in duty wake powerdown pulse; do \
+	  echo "simulate $$bench at typical"; \
+	  signoff sim signoff/samdriv.toml $$bench --corner typical --samples 0 || exit 1; \
+	done
+
+test: views unit signoff pending
+
+unit: views
+	tclsh tests/coil.test
+	tclsh tests/measure.test
+
+signoff: views
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

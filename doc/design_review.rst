@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan of Samdriv was reviewed before any circuit existed, by working
+concrete cases through it at the worst corner, and a second time later. Each
+finding below is a failing case that could be shown, with its fix and the
+test or run that now covers it. No limit was eased.
+
+Findings of the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 10% duty at 3.0 V: the coil valley is only -43 to -55 mA against the
+       55 mA that a full swing of a 6 pF node needs, so the rising edge of sw
+       can become hard-switched after the dead time.
+     - serious
+     - The low-side turn-off path leads the high-side one by 0.2 ns, so that
+       errors lengthen the pulse. sw is kept near 6 pF. The 10% duty budget
+       counts the hard-switched edge.
+     - duty bench at 10% at every corner (duty_error, sw_crossings, valley_ma
+       printed)
+   * - R2
+     - slow_cold at 10%: with a dead time that spreads 0.3 to 1.2 ns, the
+       high side turns on after the node has rung back through 50%, and sw
+       crosses 50% four times in a period.
+     - serious
+     - Dead time 0.25 to 0.4 ns rising and 0.25 to 0.9 ns falling at every
+       corner, from a delay that tracks R C. Duty is time above 50%, and the
+       bench prints the crossings per period.
+     - duty bench at 10% and 90% at every corner (dead_time_rise,
+       dead_time_fall, sw_crossings); the crossings of resistors and
+       capacitors against the transistors are not run yet
+   * - R3
+     - ss, -40 C, vdd 1.62 V with vdrv 3.6 V: the latch PMOS is 1.5 times
+       stronger than at 3.0 V and the shifter's pull-down edge slows to about
+       2.5 ns.
+     - serious
+     - The pull-down stack is sized for twice the opposing PMOS current at
+       that crossing, and the PMOS is weakened by length.
+     - the level shifter's own bench at that crossing, run once outside CI
+       (see the level shifter notes); the duty bench's delay at that crossing
+       comes with the next step
+   * - R4
+     - typical and slow_hot at 10%: a precharge with a fixed R_on, a coil
+       current started on an edge and a bias started under uic leave 20 to
+       36 mA of coil-current error at clocks 11 and 12.
+     - serious
+     - The bench starts at the middle of an on-time, precharges with the
+       corner's own R_on, starts the bias and latches settled, and runs
+       thirteen clocks.
+     - ``make steady`` (30 clocks against 13 at 10%, typical and slow_hot)
+   * - R5
+     - every corner: a 50% pwm into a discharged output drives the coil to
+       1.7 to 2.1 A.
+     - serious
+     - The wake bench runs 10% pwm into a resistive 100 mA load, and the
+       datasheet asks the controller to start at 10% or less.
+     - wake bench at every corner (coil_peak_wake)
+   * - R6
+     - vin and vdrv up with vdd at 0 V: the cascode gates sit at 0 V, the
+       latches power up at random and the high side can turn on.
+     - serious
+     - A vdd-absent hold in the level shifter forces both channels off.
+     - not built yet: the hold and the powerup bench come with the next
+       step, and are listed in signoff/pending
+   * - R7
+     - en low: a start-up that acts while the loop carries no current also
+       acts in power-down and draws about 26 uA.
+     - serious
+     - The start-up acts only while en is high.
+     - power_down row at 105 C, with the planted fault that leaves the
+       start-up ungated
+   * - R8
+     - No planted fault could move a model figure.
+     - serious
+     - Four faults, each aimed at a short bench: bias start-up (power_down),
+       dead-time capacitor (nonlinearity), core MIM (the core's row),
+       sequencer edge count (sequencer_bench).
+     - the bias fault is planted now; the other three come with their parts
+       and are listed in signoff/pending
+   * - m1
+     - The sw-rising path had one inversion more than the sw-falling path.
+     - minor
+     - Both requests come from one complementary stage.
+     - duty bench, delay_rise against delay_fall
+   * - m2
+     - 8 mm of high-side PMOS gives about 0.8 ohm at typical.
+     - minor
+     - The high-side array is about 9 mm wide.
+     - switch DC bench (benches/blocks/switch_tb.sp)
+   * - m3
+     - A 5 um2 cascode alone gives 0.14 ns of duty mismatch (3 sigma).
+     - minor
+     - Input and cascode devices of the shifter are at least 20 um2.
+     - duty_error_mismatch (10 samples at typical)
+   * - m4
+     - The power-down bench with the output at 0 V leaves the low side's
+       leakage untested.
+     - minor
+     - The bench runs with the output at 0 V and at vin.
+     - power_down row
+   * - m5
+     - The 1.0 V dead-time thresholds read up to 0.25 ns short of the true
+       non-conduction time at slow corners.
+     - minor
+     - The dead-time budget says so, and the windows keep that margin.
+     - dead_time rows
+   * - m6
+     - At the crossings of resistors and capacitors against the transistors,
+       a delay biased from the beta multiplier spreads 0.46 to 2.13 times.
+     - minor
+     - The delay tracks R C.
+     - ``make crossings``, not run yet

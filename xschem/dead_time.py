@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+"""Write xschem/dead_time.sch, the dead-time generator of Samdriv.
+
+This script is the source of the schematic: it types out one device per
+line of the tables below, each with its nets, its size and the reason for
+that size, which the schematic shows beside the device. Run it from the
+project's root after an edit and commit both files:
+
+    python3 xschem/dead_time.py > xschem/dead_time.sch
+
+The two sides (h: high side, l: low side) are one circuit written twice, so
+that the layout can mirror them. Per side, with X_p and X_n the shifter's
+true and complement rails of that channel and oth_on the other side's
+output:
+
+  turn-off  X_p falls -> X_reqb rises -> [high side: two inverters] -> X_on falls
+  turn-on   X_n falls -> X_en rises -> res_high_po into a MIM capacitor
+            (the delay, 0.69 R C) -> X_donb falls -> X_on rises, once X_reqb
+            has fallen through the side latch and oth_on is low (the interlock)
+
+A side latch (X_s, X_sb) keeps the last complete rail state, so that a
+falling X_p means turn-off and a falling X_n means turn-on, although the
+four rails are all low for a moment on either edge. The delay is a plain R C
+driven through a pull-up that is gated by vbp: with the bias off, vbp sits
+at vdrv, X_en cannot rise, and no switch can be turned on. vbn is not used.
+"""
+
+import sys
+
+FET = {"p": "sky130_fd_pr/pfet_g5v0d10v5.sym", "n": "sky130_fd_pr/nfet_g5v0d10v5.sym"}
+MODEL = {"p": "pfet_g5v0d10v5", "n": "nfet_g5v0d10v5"}
+
+
+def fmt(x):
+    return ("%.4f" % x).rstrip("0").rstrip(".")
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = []
+        self.labels = 0
+
+    def label(self, x, y, net):
+        self.labels += 1
+        self.lines.append("C {lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}" % (x, y, self.labels, net))
+
+    def text(self, x, y, words, size=0.2):
+        self.lines.append("T {%s} %d %d 0 0 %s %s {}" % (words, x, y, size, size))
+
+    def fet(self, x, y, kind, name, d, g, s, w, l, reason, b=None):
+        # junction areas of a single-finger device with 0.29 um diffusion
+        ad = w * 0.29
+        pd = 2 * w + 0.58
+        if b is None:
+            b = "vdrv" if kind == "p" else "vss"
+        self.lines.append(
+            "C {%s} %d %d 0 0 {name=%s W=%s L=%s nf=1 mult=1 ad=%s as=%s pd=%s ps=%s "
+            "nrd=0 nrs=0 sa=0 sb=0 sd=0 model=%s spiceprefix=X}"
+            % (FET[kind], x, y, name, fmt(w), fmt(l), fmt(ad), fmt(ad), fmt(pd), fmt(pd), MODEL[kind]))
+        self.label(x + 20, y - 30, d)
+        self.label(x - 20, y, g)
+        self.label(x + 20, y + 30, s)
+        self.label(x + 20, y, b)
+        self.text(x - 40, y + 50, "%s: %s" % (name, reason))
+
+    def mim(self, x, y, name, top, bottom, w, l, reason):
+        self.lines.append(
+            "C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X}"
+            % (x, y, name, fmt(w), fmt(l)))
+        self.label(x, y - 30, top)
+        self.label(x, y + 30, bottom)
+        self.text(x - 40, y + 50, "%s: %s" % (name, reason))
+
+    def res(self, x, y, name, p, m, w, l, reason):
+        self.lines.append(
+            "C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s W=%s L=%s model=res_high_po spiceprefix=X mult=1}"
+            % (x, y, name, fmt(w), fmt(l)))
+        self.label(x, y - 30, p)
+        self.label(x, y + 30, m)
+        self.label(x - 20, y, "vss")
+        self.text(x - 40, y + 50, "%s: %s" % (name, reason))
+
+
+# Delay element. res_high_po is 325 ohm/sq, so 0.35 x 5.2 um is about 5 kohm
+# with its contacts; the MIM is about 2 fF/um2 plus its edge. R C is then
+# about 0.1 ns, and the delay 0.69 R C plus the gates around it.
+RES_W, RES_L = 0.35, 5.2
+CAP_W, CAP_L = 3.2, 3.2
+
+
+def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
+    """One side at row y0. lead: this side's turn-off path has no extra pair."""
+    n = lambda s: "%s_%s" % (p, s)
+    x = 0
+    step = 220
+    row = [
+        ("p", "MP%snb" % p, n("nb"), x_n, "vdrv", 8, 0.5,
+         "8 um lifts X_nb fast on the falling X_n (turn-on edge)"),
+        ("n", "MN%snb" % p, n("nb"), x_n, "vss", 2, 0.5,
+         "2 um: X_nb falls once X_n is past mid-rail, so that the side latch flips in time for a 2 ns pulse"),
+        ("p", "MP%spb" % p, n("pb"), x_p, "vdrv", 2, 0.5, "X_pb only feeds the side latch"),
+        ("n", "MN%spb" % p, n("pb"), x_p, "vss", 1, 0.5, "as MNnb, for a lighter load"),
+    ]
+    for kind, name, d, g, s, w, l, why in row:
+        sh.fet(x, y0, kind, name, d, g, s, w, l, why)
+        x += step
+    # side latch: X_s = nand(X_pb, X_sb), X_sb = nand(X_nb, X_s); minimum
+    # devices, it only records which rail acts next
+    latch = [
+        ("p", "MP%slsa" % p, n("s"), n("pb"), "vdrv"),
+        ("p", "MP%slsb" % p, n("s"), n("sb"), "vdrv"),
+        ("n", "MN%slsa" % p, n("s"), n("pb"), n("lsm")),
+        ("n", "MN%slsb" % p, n("lsm"), n("sb"), "vss"),
+        ("p", "MP%slra" % p, n("sb"), n("nb"), "vdrv"),
+        ("p", "MP%slrb" % p, n("sb"), n("s"), "vdrv"),
+        ("n", "MN%slra" % p, n("sb"), n("nb"), n("lrm")),
+        ("n", "MN%slrb" % p, n("lrm"), n("s"), "vss"),
+    ]
+    for kind, name, d, g, s in latch:
+        sh.fet(x, y0, kind, name, d, g, s, 2, 0.5, "side latch, 2 um: flips within 0.2 ns of the rail")
+        x += step
+    y1 = y0 + 300
+    x = 0
+    # request: X_req = X_p or (X_sb and X_nb); X_reqb is its complement
+    req = [
+        ("n", "MA%s" % p, n("reqb"), x_p, "vss", 1.5, 0.5, "holds X_reqb low while on; no edge uses it"),
+        ("n", "MB%s" % p, n("reqb"), n("sb"), n("am"), 8, 0.5, "turn-on pull-down, stacked: 8 um"),
+        ("n", "MC%s" % p, n("am"), n("nb"), "vss", 8, 0.5, "turn-on pull-down, stacked: 8 um"),
+        ("p", "MD%s" % p, n("ap"), x_p, "vdrv", 20, 0.5, "turn-off pull-up, the timing edge: 20 um"),
+        ("p", "ME%s" % p, n("reqb"), n("sb"), n("ap"), 16, 0.5, "in parallel with MF under MD"),
+        ("p", "MF%s" % p, n("reqb"), n("nb"), n("ap"), 16, 0.5, "in parallel with ME under MD"),
+    ]
+    for kind, name, d, g, s, w, l, why in req:
+        sh.fet(x, y1, kind, name, d, g, s, w, l, why)
+        x += step
+    if lead:
+        reqbd = n("reqb")
+    else:
+        # the high side's turn-off path is two inverters longer, so that the
+        # low side turns off about 0.2 ns sooner at typical
+        # the lag acts on the turn-off edge alone: weak MNx1 and MPx2
+        sh.fet(x, y1, "p", "MP%sx1" % p, n("rq1"), n("reqb"), "vdrv", 4, 0.5,
+               "4 um: the turn-on edge passes fast")
+        x += step
+        sh.fet(x, y1, "n", "MN%sx1" % p, n("rq1"), n("reqb"), "vss", 1.0, 0.5,
+               "1 um: slow on the turn-off edge, the high side's lag")
+        x += step
+        sh.fet(x, y1, "p", "MP%sx2" % p, n("reqbd"), n("rq1"), "vdrv", 6, 0.5,
+               "6 um lifts MO1 and MO3 on the turn-off edge, with the lag")
+        x += step
+        sh.fet(x, y1, "n", "MN%sx2" % p, n("reqbd"), n("rq1"), "vss", 6, 0.5, "6 um: the turn-on edge passes fast")
+        x += step
+        reqbd = n("reqbd")
+    y2 = y1 + 300
+    x = 0
+    # delay: X_en = not X_n, pulled up only with the bias on, through R into
+    # C. X_n falls only on a turn-on request, so the delay starts with the
+    # shifter's edge, in parallel with the other side's turn-off, and the
+    # interlock acts at the output. X_n rises after a turn-off, which resets
+    # the delay well before the next request.
+    dly = [
+        ("p", "MST%s" % p, n("stm"), "vbp", "vdrv", 16, 0.5,
+         "gate at vbp: off with the bias off; 16 um keeps it near 0.5 kohm, small beside R"),
+        ("p", "MPen%s" % p, n("en"), x_n, n("stm"), 16, 0.5, "series pull-up, small beside R"),
+        ("n", "MNen%s" % p, n("en"), x_n, "vss", 1, 0.5, "resets the delay once X_n has risen"),
+    ]
+    for kind, name, d, g, s, w, l, why in dly:
+        sh.fet(x, y2, kind, name, d, g, s, w, l, why)
+        x += step
+    sh.res(x, y2, "R%s" % p, n("en"), n("rc"), RES_W, RES_L,
+           "res_high_po 0.35 x %s um: the R of the delay" % fmt(RES_L))
+    x += step
+    sh.mim(x, y2, "C%s" % p, n("rc"), "vss", CAP_W, CAP_L,
+           "MIM %s x %s um: the C of the delay" % (fmt(CAP_W), fmt(CAP_L)))
+    x += step
+    sh.fet(x, y2, "p", "MP%sdn" % p, n("donb"), n("rc"), "vdrv", 4, 0.5,
+           "4 um: with MNdn the trip sits a little under vdrv/2")
+    x += step
+    sh.fet(x, y2, "n", "MN%sdn" % p, n("donb"), n("rc"), "vss", 4, 0.5,
+           "4 um: drives the output stack, small beside C")
+    x += step
+    # output: X_on = nor(X_reqbd, X_donb, oth_on), the interlock at the end
+    out = [
+        ("p", "MO5%s" % p, n("om1"), oth_on, "vdrv", 24, 0.5,
+         "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
+        ("p", "MO1%s" % p, n("om2"), reqbd, n("om1"), 24, 0.5, "series pull-up of three: 24 um each"),
+        ("p", "MO2%s" % p, own_on, n("donb"), n("om2"), 24, 0.5,
+         "next to the output, as the delay's edge comes last"),
+        ("n", "MO3%s" % p, own_on, reqbd, "vss", 12, 0.5, "turn-off pull-down, the timing edge: 12 um"),
+        ("n", "MO4%s" % p, own_on, n("donb"), "vss", 2, 0.5, "holds X_on low while the delay runs"),
+        ("n", "MO6%s" % p, own_on, oth_on, "vss", 2, 0.5, "holds X_on low while the other side is on"),
+    ]
+    for kind, name, d, g, s, w, l, why in out:
+        sh.fet(x, y2, kind, name, d, g, s, w, l, why)
+        x += step
+
+
+def main():
+    sh = Sheet()
+    head = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    pins = [("ipin", "hs_p"), ("ipin", "hs_n"), ("ipin", "ls_p"), ("ipin", "ls_n"), ("ipin", "vbp"),
+            ("ipin", "vbn"), ("opin", "hs_on"), ("opin", "ls_on"), ("iopin", "vdrv"), ("iopin", "vss")]
+    for i, (kind, net) in enumerate(pins):
+        sh.lines.append("C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}" % (kind, 40 * i, i + 1, net))
+    sh.text(-400, -260, "dead_time: typed out by xschem/dead_time.py, which carries the reasons;"
+            " edit that script, not this file.", 0.3)
+    sh.text(-400, -220, "Turn-off is gates only. Turn-on waits R C (res_high_po into MIM) from the request,"
+            " and for the other side's output to be low.", 0.3)
+    sh.text(-400, -180, "The high side's turn-off path is two inverters longer, so the low side leads by"
+            " about 0.2 ns.", 0.3)
+    sh.mim(-400, 500, "CBP", "vbp", "vdrv", 16, 16,
+           "MIM 16 x 16 um, 0.5 pF: holds vbp against the MST gates' kicks")
+    side(sh, 0, "h", "hs_p", "hs_n", "ls_on", "hs_on", lead=False)
+    side(sh, 1200, "l", "ls_p", "ls_n", "hs_on", "ls_on", lead=True)
+    sys.stdout.write("\n".join(head + sh.lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
