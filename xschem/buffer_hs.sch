@@ -4,47 +4,129 @@ K {}
 V {}
 S {}
 E {}
-T {High-side gate buffer} -100 -300 0 0 0.5 0.5 {}
-T {Three stages into about 13 pF of switch_hs gate. The turn-off path (in falling, gh rising)
-runs through M1, M4 and M5, which are sized up. The turn-on devices are smaller but not
-much, so the dead time added by the buffers stays nearly constant over corners.} -100 -240 0 0 0.25 0.25 {}
-T {M1: 14 um keeps the input near 35 fF} -60 -170 0 0 0.2 0.2 {}
-T {M2: 8 um, turn-on path} -60 140 0 0 0.2 0.2 {}
-T {M3: 100 um, turn-on path} 240 -170 0 0 0.2 0.2 {}
-T {M4: 120 um pulls stage2 down for turn-off} 240 140 0 0 0.2 0.2 {}
-T {M5: 1.2 mm lifts gh in 0.3 ns (10-90)} 540 -170 0 0 0.2 0.2 {}
-T {M6: 0.8 mm, turn-on with a 0.5 ns fall} 540 140 0 0 0.2 0.2 {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
-C {opin.sym} 800 0 0 0 {name=p2 lab=gh}
-C {iopin.sym} -200 200 0 1 {name=p3 lab=vdrv}
-C {iopin.sym} -200 240 0 1 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -60 0 0 {name=M1 W=14 L=0.5 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=vdrv}
-C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=stage1}
-C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=vdrv}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 60 0 0 {name=M2 W=8 L=0.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0175 nrs=0.0175 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l5 lab=stage1}
-C {lab_pin.sym} -20 60 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -60 0 0 {name=M3 W=100 L=0.5 nf=12 mult=1 ad=14.5 as=16.9167 pd=103.48 ps=120.727 nrd=0.0014 nrs=0.0014 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -90 0 1 {name=l9 lab=vdrv}
-C {lab_pin.sym} 280 -60 0 0 {name=l10 lab=stage1}
-C {lab_pin.sym} 320 -30 0 1 {name=l11 lab=stage2}
-C {lab_pin.sym} 320 -60 0 1 {name=l12 lab=vdrv}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 60 0 0 {name=M4 W=120 L=0.5 nf=16 mult=1 ad=17.4 as=19.575 pd=124.64 ps=140.22 nrd=0.001167 nrs=0.001167 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l13 lab=stage2}
-C {lab_pin.sym} 280 60 0 0 {name=l14 lab=stage1}
-C {lab_pin.sym} 320 90 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 320 60 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -60 0 0 {name=M5 W=1200 L=0.5 nf=150 mult=1 ad=174 as=176.32 pd=1243.5 ps=1260.08 nrd=0.0001167 nrs=0.0001167 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 -90 0 1 {name=l17 lab=vdrv}
-C {lab_pin.sym} 580 -60 0 0 {name=l18 lab=stage2}
-C {lab_pin.sym} 620 -30 0 1 {name=l19 lab=gh}
-C {lab_pin.sym} 620 -60 0 1 {name=l20 lab=vdrv}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 60 0 0 {name=M6 W=800 L=0.5 nf=100 mult=1 ad=116 as=118.32 pd=829 ps=845.58 nrd=0.000175 nrs=0.000175 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l21 lab=gh}
-C {lab_pin.sym} 580 60 0 0 {name=l22 lab=stage2}
-C {lab_pin.sym} 620 90 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 620 60 0 1 {name=l24 lab=vss}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=in}
+C {opin.sym} -300 40 0 0 {name=p2 lab=gh}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=vdrv}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
+T {buffer_hs: typed out by xschem/buffer.py, which carries the sizes; edit that script, not this file.} -300 -300 0 0 0.3 0.3 {}
+T {Five stages into about 13 pF of switch_hs gate, each with a fan-out near 3, so that a 1 ns request still reaches the switch.} -300 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MP1 W=18 L=0.5 nf=2 mult=1 ad=2.61 as=5.22 pd=18.58 ps=37.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdrv}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=stage1}
+C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdrv}
+T {MP1: 18 um, turn-off path, input near 50 fF} -40 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MN1 W=12 L=0.5 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l5 lab=stage1}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=in}
+C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
+T {MN1: 12 um, turn-on path} -40 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -100 0 0 {name=MP2 W=40 L=0.5 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=vdrv}
+C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=stage1}
+C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=stage2}
+C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=vdrv}
+T {MP2: 40 um, turn-on path} 360 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MN2 W=50 L=0.5 nf=6 mult=1 ad=7.25 as=9.6667 pd=51.74 ps=68.9867 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l13 lab=stage2}
+C {lab_pin.sym} 380 200 0 0 {name=l14 lab=stage1}
+C {lab_pin.sym} 420 230 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 420 200 0 0 {name=l16 lab=vss}
+T {MN2: 50 um, turn-off path, fan-out 3} 360 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -100 0 0 {name=MP3 W=160 L=0.5 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 0 {name=l17 lab=vdrv}
+C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=stage2}
+C {lab_pin.sym} 820 -70 0 0 {name=l19 lab=stage3}
+C {lab_pin.sym} 820 -100 0 0 {name=l20 lab=vdrv}
+T {MP3: 160 um, turn-off path, fan-out 3} 760 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MN3 W=90 L=0.5 nf=10 mult=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l21 lab=stage3}
+C {lab_pin.sym} 780 200 0 0 {name=l22 lab=stage2}
+C {lab_pin.sym} 820 230 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 820 200 0 0 {name=l24 lab=vss}
+T {MN3: 90 um, turn-on path} 760 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -100 0 0 {name=MP4A W=165 L=0.5 nf=17 mult=1 ad=25.3324 as=25.3324 pd=179.9259 ps=179.9259 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 0 {name=l25 lab=vdrv}
+C {lab_pin.sym} 1180 -100 0 0 {name=l26 lab=stage3}
+C {lab_pin.sym} 1220 -70 0 0 {name=l27 lab=stage4}
+C {lab_pin.sym} 1220 -100 0 0 {name=l28 lab=vdrv}
+T {MP4A: 330 um, turn-on path} 1160 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -40 0 0 {name=MP4B W=165 L=0.5 nf=17 mult=1 ad=25.3324 as=25.3324 pd=179.9259 ps=179.9259 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 -70 0 0 {name=l29 lab=vdrv}
+C {lab_pin.sym} 1240 -40 0 0 {name=l30 lab=stage3}
+C {lab_pin.sym} 1280 -10 0 0 {name=l31 lab=stage4}
+C {lab_pin.sym} 1280 -40 0 0 {name=l32 lab=vdrv}
+T {MP4B: row 2 of 2} 1220 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=MN4A W=200 L=0.5 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l33 lab=stage4}
+C {lab_pin.sym} 1180 200 0 0 {name=l34 lab=stage3}
+C {lab_pin.sym} 1220 230 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 1220 200 0 0 {name=l36 lab=vss}
+T {MN4A: 400 um, turn-off path, fan-out 3} 1160 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 260 0 0 {name=MN4B W=200 L=0.5 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 230 0 0 {name=l37 lab=stage4}
+C {lab_pin.sym} 1240 260 0 0 {name=l38 lab=stage3}
+C {lab_pin.sym} 1280 290 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 1280 260 0 0 {name=l40 lab=vss}
+T {MN4B: row 2 of 2} 1220 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -100 0 0 {name=MP5A W=200 L=0.5 nf=25 mult=1 ad=30.16 as=30.16 pd=215.54 ps=215.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 -130 0 0 {name=l41 lab=vdrv}
+C {lab_pin.sym} 1580 -100 0 0 {name=l42 lab=stage4}
+C {lab_pin.sym} 1620 -70 0 0 {name=l43 lab=gh}
+C {lab_pin.sym} 1620 -100 0 0 {name=l44 lab=vdrv}
+T {MP5A: 1200 um, lifts gh in about 0.3 ns (10-90)} 1560 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -40 0 0 {name=MP5B W=200 L=0.5 nf=25 mult=1 ad=30.16 as=30.16 pd=215.54 ps=215.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1680 -70 0 0 {name=l45 lab=vdrv}
+C {lab_pin.sym} 1640 -40 0 0 {name=l46 lab=stage4}
+C {lab_pin.sym} 1680 -10 0 0 {name=l47 lab=gh}
+C {lab_pin.sym} 1680 -40 0 0 {name=l48 lab=vdrv}
+T {MP5B: row 2 of 6} 1620 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1720 20 0 0 {name=MP5C W=200 L=0.5 nf=25 mult=1 ad=30.16 as=30.16 pd=215.54 ps=215.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1740 -10 0 0 {name=l49 lab=vdrv}
+C {lab_pin.sym} 1700 20 0 0 {name=l50 lab=stage4}
+C {lab_pin.sym} 1740 50 0 0 {name=l51 lab=gh}
+C {lab_pin.sym} 1740 20 0 0 {name=l52 lab=vdrv}
+T {MP5C: row 3 of 6} 1680 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1780 80 0 0 {name=MP5D W=200 L=0.5 nf=25 mult=1 ad=30.16 as=30.16 pd=215.54 ps=215.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1800 50 0 0 {name=l53 lab=vdrv}
+C {lab_pin.sym} 1760 80 0 0 {name=l54 lab=stage4}
+C {lab_pin.sym} 1800 110 0 0 {name=l55 lab=gh}
+C {lab_pin.sym} 1800 80 0 0 {name=l56 lab=vdrv}
+T {MP5D: row 4 of 6} 1740 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1840 140 0 0 {name=MP5E W=200 L=0.5 nf=25 mult=1 ad=30.16 as=30.16 pd=215.54 ps=215.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1860 110 0 0 {name=l57 lab=vdrv}
+C {lab_pin.sym} 1820 140 0 0 {name=l58 lab=stage4}
+C {lab_pin.sym} 1860 170 0 0 {name=l59 lab=gh}
+C {lab_pin.sym} 1860 140 0 0 {name=l60 lab=vdrv}
+T {MP5E: row 5 of 6} 1800 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 200 0 0 {name=MP5F W=200 L=0.5 nf=25 mult=1 ad=30.16 as=30.16 pd=215.54 ps=215.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1920 170 0 0 {name=l61 lab=vdrv}
+C {lab_pin.sym} 1880 200 0 0 {name=l62 lab=stage4}
+C {lab_pin.sym} 1920 230 0 0 {name=l63 lab=gh}
+C {lab_pin.sym} 1920 200 0 0 {name=l64 lab=vdrv}
+T {MP5F: row 6 of 6} 1860 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 200 0 0 {name=MN5A W=200 L=0.5 nf=25 mult=1 ad=30.16 as=30.16 pd=215.54 ps=215.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 0 {name=l65 lab=gh}
+C {lab_pin.sym} 1580 200 0 0 {name=l66 lab=stage4}
+C {lab_pin.sym} 1620 230 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1620 200 0 0 {name=l68 lab=vss}
+T {MN5A: 800 um, drops gh, turn-on, a little slower} 1560 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 260 0 0 {name=MN5B W=200 L=0.5 nf=25 mult=1 ad=30.16 as=30.16 pd=215.54 ps=215.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1680 230 0 0 {name=l69 lab=gh}
+C {lab_pin.sym} 1640 260 0 0 {name=l70 lab=stage4}
+C {lab_pin.sym} 1680 290 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1680 260 0 0 {name=l72 lab=vss}
+T {MN5B: row 2 of 4} 1620 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1720 320 0 0 {name=MN5C W=200 L=0.5 nf=25 mult=1 ad=30.16 as=30.16 pd=215.54 ps=215.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1740 290 0 0 {name=l73 lab=gh}
+C {lab_pin.sym} 1700 320 0 0 {name=l74 lab=stage4}
+C {lab_pin.sym} 1740 350 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 1740 320 0 0 {name=l76 lab=vss}
+T {MN5C: row 3 of 4} 1680 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1780 380 0 0 {name=MN5D W=200 L=0.5 nf=25 mult=1 ad=30.16 as=30.16 pd=215.54 ps=215.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1800 350 0 0 {name=l77 lab=gh}
+C {lab_pin.sym} 1760 380 0 0 {name=l78 lab=stage4}
+C {lab_pin.sym} 1800 410 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 1800 380 0 0 {name=l80 lab=vss}
+T {MN5D: row 4 of 4} 1740 430 0 0 0.2 0.2 {}

@@ -4,34 +4,69 @@ K {}
 V {}
 S {}
 E {}
-T {Low-side gate buffer} -100 -300 0 0 0.5 0.5 {}
-T {Two stages into about 5 pF of switch_ls gate. The turn-off path (in falling, gl falling)
-runs through M1 and M4 and is sized to match the turn-off of buffer_hs.} -100 -240 0 0 0.25 0.25 {}
-T {M1: 18 um, turn-off path, input near 40 fF} -60 -170 0 0 0.2 0.2 {}
-T {M2: 8 um, turn-on path} -60 140 0 0 0.2 0.2 {}
-T {M3: 250 um, turn-on path} 240 -170 0 0 0.2 0.2 {}
-T {M4: 330 um drops gl in 0.4 ns (90-10)} 240 140 0 0 0.2 0.2 {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
-C {opin.sym} 500 0 0 0 {name=p2 lab=gl}
-C {iopin.sym} -200 200 0 1 {name=p3 lab=vdrv}
-C {iopin.sym} -200 240 0 1 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -60 0 0 {name=M1 W=18 L=0.5 nf=2 mult=1 ad=2.61 as=5.22 pd=18.58 ps=37.16 nrd=0.007778 nrs=0.007778 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=vdrv}
-C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=stage1}
-C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=vdrv}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 60 0 0 {name=M2 W=8 L=0.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0175 nrs=0.0175 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l5 lab=stage1}
-C {lab_pin.sym} -20 60 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -60 0 0 {name=M3 W=250 L=0.5 nf=32 mult=1 ad=36.25 as=38.5156 pd=259.28 ps=275.485 nrd=0.00056 nrs=0.00056 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -90 0 1 {name=l9 lab=vdrv}
-C {lab_pin.sym} 280 -60 0 0 {name=l10 lab=stage1}
-C {lab_pin.sym} 320 -30 0 1 {name=l11 lab=gl}
-C {lab_pin.sym} 320 -60 0 1 {name=l12 lab=vdrv}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 60 0 0 {name=M4 W=330 L=0.5 nf=40 mult=1 ad=47.85 as=50.2425 pd=341.6 ps=358.68 nrd=0.0004242 nrs=0.0004242 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l13 lab=gl}
-C {lab_pin.sym} 280 60 0 0 {name=l14 lab=stage1}
-C {lab_pin.sym} 320 90 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 320 60 0 1 {name=l16 lab=vss}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=in}
+C {opin.sym} -300 40 0 0 {name=p2 lab=gl}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=vdrv}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
+T {buffer_ls: typed out by xschem/buffer.py, which carries the sizes; edit that script, not this file.} -300 -300 0 0 0.3 0.3 {}
+T {Four stages into about 5 pF of switch_ls gate, each with a fan-out near 3, so that a 1 ns request still reaches the switch.} -300 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MP1 W=6 L=0.5 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdrv}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=stage1}
+C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdrv}
+T {MP1: 6 um, turn-off path, input near 20 fF} -40 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MN1 W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l5 lab=stage1}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=in}
+C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
+T {MN1: 3 um, turn-on path} -40 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -100 0 0 {name=MP2 W=12 L=0.5 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=vdrv}
+C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=stage1}
+C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=stage2}
+C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=vdrv}
+T {MP2: 12 um, turn-on path} 360 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MN2 W=10 L=0.5 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l13 lab=stage2}
+C {lab_pin.sym} 380 200 0 0 {name=l14 lab=stage1}
+C {lab_pin.sym} 420 230 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 420 200 0 0 {name=l16 lab=vss}
+T {MN2: 10 um, turn-off path} 360 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -100 0 0 {name=MP3 W=40 L=0.5 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 0 {name=l17 lab=vdrv}
+C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=stage2}
+C {lab_pin.sym} 820 -70 0 0 {name=l19 lab=stage3}
+C {lab_pin.sym} 820 -100 0 0 {name=l20 lab=vdrv}
+T {MP3: 40 um, turn-off path} 760 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MN3 W=28 L=0.5 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l21 lab=stage3}
+C {lab_pin.sym} 780 200 0 0 {name=l22 lab=stage2}
+C {lab_pin.sym} 820 230 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 820 200 0 0 {name=l24 lab=vss}
+T {MN3: 28 um, turn-on path} 760 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -100 0 0 {name=MP4A W=125 L=0.5 nf=16 mult=1 ad=18.125 as=20.3906 pd=129.64 ps=145.845 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 0 {name=l25 lab=vdrv}
+C {lab_pin.sym} 1180 -100 0 0 {name=l26 lab=stage3}
+C {lab_pin.sym} 1220 -70 0 0 {name=l27 lab=gl}
+C {lab_pin.sym} 1220 -100 0 0 {name=l28 lab=vdrv}
+T {MP4A: 250 um, lifts gl, turn-on} 1160 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -40 0 0 {name=MP4B W=125 L=0.5 nf=16 mult=1 ad=18.125 as=20.3906 pd=129.64 ps=145.845 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 -70 0 0 {name=l29 lab=vdrv}
+C {lab_pin.sym} 1240 -40 0 0 {name=l30 lab=stage3}
+C {lab_pin.sym} 1280 -10 0 0 {name=l31 lab=gl}
+C {lab_pin.sym} 1280 -40 0 0 {name=l32 lab=vdrv}
+T {MP4B: row 2 of 2} 1220 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=MN4A W=165 L=0.5 nf=20 mult=1 ad=23.925 as=26.3175 pd=170.8 ps=187.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l33 lab=gl}
+C {lab_pin.sym} 1180 200 0 0 {name=l34 lab=stage3}
+C {lab_pin.sym} 1220 230 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 1220 200 0 0 {name=l36 lab=vss}
+T {MN4A: 330 um, drops gl in about 0.4 ns (90-10), turn-off} 1160 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 260 0 0 {name=MN4B W=165 L=0.5 nf=20 mult=1 ad=23.925 as=26.3175 pd=170.8 ps=187.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 230 0 0 {name=l37 lab=gl}
+C {lab_pin.sym} 1240 260 0 0 {name=l38 lab=stage3}
+C {lab_pin.sym} 1280 290 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 1280 260 0 0 {name=l40 lab=vss}
+T {MN4B: row 2 of 2} 1220 310 0 0 0.2 0.2 {}

@@ -1,90 +1,19 @@
 #!/usr/bin/env python3
-"""Write xschem/dead_time.sch, the dead-time generator of Samdriv.
-
-This script is the source of the schematic: it types out one device per
-line of the tables below, each with its nets, its size and the reason for
-that size, which the schematic shows beside the device. Run it from the
-project's root after an edit and commit both files:
-
-    python3 xschem/dead_time.py > xschem/dead_time.sch
-
-The two sides (h: high side, l: low side) are one circuit written twice, so
-that the layout can mirror them. Per side, with X_p and X_n the shifter's
-true and complement rails of that channel and oth_on the other side's
-output:
-
-  turn-off  X_p falls -> X_reqb rises -> [high side: two inverters] -> X_on falls
-  turn-on   X_n falls -> X_en rises -> res_high_po into a MIM capacitor
-            (the delay, 0.69 R C) -> X_donb falls -> X_on rises, once X_reqb
-            has fallen through the side latch and oth_on is low (the interlock)
-
-A side latch (X_s, X_sb) keeps the last complete rail state, so that a
-falling X_p means turn-off and a falling X_n means turn-on, although the
-four rails are all low for a moment on either edge. The delay is a plain R C
-driven through a pull-up that is gated by vbp: with the bias off, vbp sits
-at vdrv, X_en cannot rise, and no switch can be turned on. vbn is not used.
-"""
+"""Dead-time generator schematic"""
 
 import sys
 
-FET = {"p": "sky130_fd_pr/pfet_g5v0d10v5.sym", "n": "sky130_fd_pr/nfet_g5v0d10v5.sym"}
-MODEL = {"p": "pfet_g5v0d10v5", "n": "nfet_g5v0d10v5"}
-
-
-def fmt(x):
-    return ("%.4f" % x).rstrip("0").rstrip(".")
-
-
-class Sheet:
-    def __init__(self):
-        self.lines = []
-        self.labels = 0
-
-    def label(self, x, y, net):
-        self.labels += 1
-        self.lines.append("C {lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}" % (x, y, self.labels, net))
-
-    def text(self, x, y, words, size=0.2):
-        self.lines.append("T {%s} %d %d 0 0 %s %s {}" % (words, x, y, size, size))
-
-    def fet(self, x, y, kind, name, d, g, s, w, l, reason, b=None):
-        # junction areas of a single-finger device with 0.29 um diffusion
-        ad = w * 0.29
-        pd = 2 * w + 0.58
-        if b is None:
-            b = "vdrv" if kind == "p" else "vss"
-        self.lines.append(
-            "C {%s} %d %d 0 0 {name=%s W=%s L=%s nf=1 mult=1 ad=%s as=%s pd=%s ps=%s "
-            "nrd=0 nrs=0 sa=0 sb=0 sd=0 model=%s spiceprefix=X}"
-            % (FET[kind], x, y, name, fmt(w), fmt(l), fmt(ad), fmt(ad), fmt(pd), fmt(pd), MODEL[kind]))
-        self.label(x + 20, y - 30, d)
-        self.label(x - 20, y, g)
-        self.label(x + 20, y + 30, s)
-        self.label(x + 20, y, b)
-        self.text(x - 40, y + 50, "%s: %s" % (name, reason))
-
-    def mim(self, x, y, name, top, bottom, w, l, reason):
-        self.lines.append(
-            "C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X}"
-            % (x, y, name, fmt(w), fmt(l)))
-        self.label(x, y - 30, top)
-        self.label(x, y + 30, bottom)
-        self.text(x - 40, y + 50, "%s: %s" % (name, reason))
-
-    def res(self, x, y, name, p, m, w, l, reason):
-        self.lines.append(
-            "C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s W=%s L=%s model=res_high_po spiceprefix=X mult=1}"
-            % (x, y, name, fmt(w), fmt(l)))
-        self.label(x, y - 30, p)
-        self.label(x, y + 30, m)
-        self.label(x - 20, y, "vss")
-        self.text(x - 40, y + 50, "%s: %s" % (name, reason))
+from sheet import Sheet, fmt
 
 
 # Delay element. res_high_po is 325 ohm/sq, so 0.35 x 5.2 um is about 5 kohm
 # with its contacts; the MIM is about 2 fF/um2 plus its edge. R C is then
 # about 0.1 ns, and the delay 0.69 R C plus the gates around it.
-RES_W, RES_L = 0.35, 5.2
+# The low side's R is four times longer. Its delay runs beside the high
+# side's slower turn-off path, and a short one left the falling dead time to
+# the interlock alone, about 0.2 ns at typical.
+RES_W = 0.35
+RES_L = {"h": 5.2, "l": 20}
 CAP_W, CAP_L = 3.2, 3.2
 
 
@@ -167,8 +96,8 @@ def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
     for kind, name, d, g, s, w, l, why in dly:
         sh.fet(x, y2, kind, name, d, g, s, w, l, why)
         x += step
-    sh.res(x, y2, "R%s" % p, n("en"), n("rc"), RES_W, RES_L,
-           "res_high_po 0.35 x %s um: the R of the delay" % fmt(RES_L))
+    sh.res(x, y2, "R%s" % p, n("en"), n("rc"), RES_W, RES_L[p],
+           "res_high_po 0.35 x %s um: the R of the delay" % fmt(RES_L[p]))
     x += step
     sh.mim(x, y2, "C%s" % p, n("rc"), "vss", CAP_W, CAP_L,
            "MIM %s x %s um: the C of the delay" % (fmt(CAP_W), fmt(CAP_L)))
@@ -197,11 +126,9 @@ def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
 
 def main():
     sh = Sheet()
-    head = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     pins = [("ipin", "hs_p"), ("ipin", "hs_n"), ("ipin", "ls_p"), ("ipin", "ls_n"), ("ipin", "vbp"),
             ("ipin", "vbn"), ("opin", "hs_on"), ("opin", "ls_on"), ("iopin", "vdrv"), ("iopin", "vss")]
-    for i, (kind, net) in enumerate(pins):
-        sh.lines.append("C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}" % (kind, 40 * i, i + 1, net))
+    sh.pins(-400, pins)
     sh.text(-400, -260, "dead_time: typed out by xschem/dead_time.py, which carries the reasons;"
             " edit that script, not this file.", 0.3)
     sh.text(-400, -220, "Turn-off is gates only. Turn-on waits R C (res_high_po into MIM) from the request,"
@@ -212,7 +139,7 @@ def main():
            "MIM 16 x 16 um, 0.5 pF: holds vbp against the MST gates' kicks")
     side(sh, 0, "h", "hs_p", "hs_n", "ls_on", "hs_on", lead=False)
     side(sh, 1200, "l", "ls_p", "ls_n", "hs_on", "ls_on", lead=True)
-    sys.stdout.write("\n".join(head + sh.lines) + "\n")
+    sh.write(sys.stdout)
 
 
 if __name__ == "__main__":
