@@ -135,8 +135,8 @@ def main():
             " and for the other side's output to be low.", 0.3)
     sh.text(-400, -180, "The high side's turn-off path is two inverters longer, so the low side leads by"
             " about 0.2 ns.", 0.3)
-    sh.mim(-400, 500, "CBP", "vbp", "vdrv", 16, 16,
-           "MIM 16 x 16 um, 0.5 pF: holds vbp against the MST gates' kicks")
+    sh.mim(-400, 500, "CBP", "vbp", "vdrv", 8, 8,
+           "MIM 8 x 8 um, 0.14 pF: holds vbp against the MST gates' kicks. At 0.5 pF the bias took 150 ns to settle")
     side(sh, 0, "h", "hs_p", "hs_n", "ls_on", "hs_on", lead=False)
     side(sh, 1200, "l", "ls_p", "ls_n", "hs_on", "ls_on", lead=True)
     sh.write(sys.stdout)

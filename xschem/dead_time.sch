@@ -17,10 +17,10 @@ C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
 T {dead_time: typed out by xschem/dead_time.py, which carries the reasons; edit that script, not this file.} -400 -260 0 0 0.3 0.3 {}
 T {Turn-off is gates only. Turn-on waits R C (res_high_po into MIM) from the request, and for the other side's output to be low.} -400 -220 0 0 0.3 0.3 {}
 T {The high side's turn-off path is two inverters longer, so the low side leads by about 0.2 ns.} -400 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 500 0 0 {name=CBP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 500 0 0 {name=CBP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 470 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} -400 530 0 0 {name=l2 lab=vdrv}
-T {CBP: MIM 16 x 16 um, 0.5 pF: holds vbp against the MST gates' kicks} -440 550 0 0 0.2 0.2 {}
+T {CBP: MIM 8 x 8 um, 0.14 pF: holds vbp against the MST gates' kicks. At 0.5 pF the bias took 150 ns to settle} -440 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPhnb W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdrv}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=hs_n}
