@@ -48,7 +48,7 @@ iout out 0 {iload}
 * this corner's R_on. temper is known to B sources and not to .param. An S
 * switch on sw stalled the transient once sw rose above vin, so the holds
 * are B sources.
-.param trelease={9*period}
+.param trelease={9.5*period}
 bprecharge precharge 0 v=duty*vin - iload*(duty*ron_hs25*(1 + slope_hs*(temper-25)) + (1-duty)*ron_ls25*(1 + slope_ls*(temper-25)) + coil_rs)
 bswhold swhold 0 v=v(precharge) + iload*coil_rs
 vhold hold 0 pwl(0 1 1p 0)

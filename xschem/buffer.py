@@ -12,8 +12,8 @@ HIGH = [
     ((18, 2, "turn-off path, input near 50 fF"), (12, 2, "turn-on path")),
     ((40, 4, "turn-on path"), (50, 6, "turn-off path, fan-out 3")),
     ((160, 16, "turn-off path, fan-out 3"), (90, 10, "turn-on path")),
-    ((330, 34, "turn-on path"), (400, 40, "turn-off path, fan-out 3")),
-    ((1200, 150, "lifts gh in about 0.3 ns (10-90)"), (800, 100, "drops gh, turn-on, a little slower")),
+    ((420, 42, "turn-on path"), (400, 40, "turn-off path, fan-out 3")),
+    ((1602, 198, "lifts gh in about 0.3 ns (10-90) and holds it near vdrv while sw swings"), (800, 100, "drops gh, turn-on, a little slower")),
 ]
 LOW = [
     ((6, 2, "turn-off path, input near 20 fF"), (3, 1, "turn-on path")),
@@ -36,7 +36,7 @@ def chain(name, out, stages, note):
             # split wide devices into rows of at most 200 um, each its own instance
             parts = -(-w // 200)
             for part in range(parts):
-                name = "M%s%d%s" % (kind.upper(), i + 1, "ABCDEFGH"[part] if parts > 1 else "")
+                name = "M%s%d%s" % (kind.upper(), i + 1, "ABCDEFGHIJKL"[part] if parts > 1 else "")
                 reason = "%d um, %s" % (w, why) if part == 0 else "row %d of %d" % (part + 1, parts)
                 sh.fet(x + 60 * part, y + 60 * part, kind, name, nets[i + 1], nets[i],
                        "vdrv" if kind == "p" else "vss", w / parts, 0.5, reason, nf=nf // parts)

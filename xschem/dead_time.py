@@ -13,7 +13,7 @@ from sheet import Sheet, fmt
 # side's slower turn-off path, and a short one left the falling dead time to
 # the interlock alone, about 0.2 ns at typical.
 RES_W = 0.35
-RES_L = {"h": 5.2, "l": 20}
+RES_L = {"h": 1.0, "l": 1.0}
 CAP_W, CAP_L = 3.2, 3.2
 
 
@@ -82,15 +82,18 @@ def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
         reqbd = n("reqbd")
     y2 = y1 + 300
     x = 0
-    # delay: X_en = not X_n, pulled up only with the bias on, through R into
-    # C. X_n falls only on a turn-on request, so the delay starts with the
-    # shifter's edge, in parallel with the other side's turn-off, and the
-    # interlock acts at the output. X_n rises after a turn-off, which resets
-    # the delay well before the next request.
+    # delay: X_en rises once X_n has fallen (the request) and oth_on has
+    # fallen (the other side's turn-off), through R into C. Starting the
+    # delay at the other side's turn-off takes that path's spread over
+    # corners out of the dead time. The pull-up only works with the bias on.
+    # X_n rises after a turn-off, which resets the delay well before the
+    # next request.
     dly = [
-        ("p", "MST%s" % p, n("stm"), "vbp", "vdrv", 16, 0.5,
-         "gate at vbp: off with the bias off; 16 um keeps it near 0.5 kohm, small beside R"),
-        ("p", "MPen%s" % p, n("en"), x_n, n("stm"), 16, 0.5, "series pull-up, small beside R"),
+        ("p", "MST%s" % p, n("stm"), "vbp", "vdrv", 48, 0.5,
+         "gate at vbp: off with the bias off; 48 um, small beside R"),
+        ("p", "MPen%s" % p, n("enm"), x_n, n("stm"), 48, 0.5, "series pull-up, small beside R"),
+        ("p", "MPoe%s" % p, n("en"), oth_on, n("enm"), 48, 0.5,
+         "series pull-up next to X_en, as the other side's turn-off comes last"),
         ("n", "MNen%s" % p, n("en"), x_n, "vss", 1, 0.5, "resets the delay once X_n has risen"),
     ]
     for kind, name, d, g, s, w, l, why in dly:
@@ -102,18 +105,18 @@ def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
     sh.mim(x, y2, "C%s" % p, n("rc"), "vss", CAP_W, CAP_L,
            "MIM %s x %s um: the C of the delay" % (fmt(CAP_W), fmt(CAP_L)))
     x += step
-    sh.fet(x, y2, "p", "MP%sdn" % p, n("donb"), n("rc"), "vdrv", 4, 0.5,
+    sh.fet(x, y2, "p", "MP%sdn" % p, n("donb"), n("rc"), "vdrv", 8, 0.5,
            "4 um: with MNdn the trip sits a little under vdrv/2")
     x += step
-    sh.fet(x, y2, "n", "MN%sdn" % p, n("donb"), n("rc"), "vss", 4, 0.5,
+    sh.fet(x, y2, "n", "MN%sdn" % p, n("donb"), n("rc"), "vss", 12, 0.5,
            "4 um: drives the output stack, small beside C")
     x += step
     # output: X_on = nor(X_reqbd, X_donb, oth_on), the interlock at the end
     out = [
-        ("p", "MO5%s" % p, n("om1"), oth_on, "vdrv", 24, 0.5,
+        ("p", "MO5%s" % p, n("om1"), oth_on, "vdrv", 48, 0.5,
          "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
-        ("p", "MO1%s" % p, n("om2"), reqbd, n("om1"), 24, 0.5, "series pull-up of three: 24 um each"),
-        ("p", "MO2%s" % p, own_on, n("donb"), n("om2"), 24, 0.5,
+        ("p", "MO1%s" % p, n("om2"), reqbd, n("om1"), 48, 0.5, "series pull-up of three: 48 um each"),
+        ("p", "MO2%s" % p, own_on, n("donb"), n("om2"), 48, 0.5,
          "next to the output, as the delay's edge comes last"),
         ("n", "MO3%s" % p, own_on, reqbd, "vss", 12, 0.5, "turn-off pull-down, the timing edge: 12 um"),
         ("n", "MO4%s" % p, own_on, n("donb"), "vss", 2, 0.5, "holds X_on low while the delay runs"),
@@ -135,8 +138,8 @@ def main():
             " and for the other side's output to be low.", 0.3)
     sh.text(-400, -180, "The high side's turn-off path is two inverters longer, so the low side leads by"
             " about 0.2 ns.", 0.3)
-    sh.mim(-400, 500, "CBP", "vbp", "vdrv", 8, 8,
-           "MIM 8 x 8 um, 0.14 pF: holds vbp against the MST gates' kicks. At 0.5 pF the bias took 150 ns to settle")
+    sh.mim(-400, 500, "CBP", "vbp", "vdrv", 5, 5,
+           "MIM 5 x 5 um, 60 fF: holds vbp against the MST gates' kicks. At 0.5 pF the bias took 150 ns to settle")
     side(sh, 0, "h", "hs_p", "hs_n", "ls_on", "hs_on", lead=False)
     side(sh, 1200, "l", "ls_p", "ls_n", "hs_on", "ls_on", lead=True)
     sh.write(sys.stdout)
