@@ -5,8 +5,17 @@ MODEL = {"p": "pfet_g5v0d10v5", "n": "nfet_g5v0d10v5"}
 HEAD = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 
 
+# drift squares of the g5v0d10v5 models, as nrd = nrs = 0.14 / W: the
+# models were fitted with it, and their drift resistance scales with it
+DRIFT_SQUARES = 0.14
+
+
 def fmt(x):
     return ("%.4f" % x).rstrip("0").rstrip(".")
+
+
+def fmt6(x):
+    return "%.6g" % x
 
 
 class Sheet:
@@ -38,8 +47,9 @@ class Sheet:
             b = "vdrv" if kind == "p" else "vss"
         self.lines.append(
             "C {%s} %d %d 0 0 {name=%s W=%s L=%s nf=%d mult=1 ad=%s as=%s pd=%s ps=%s "
-            "nrd=0 nrs=0 sa=0 sb=0 sd=0 model=%s spiceprefix=X}"
-            % (FET[kind], x, y, name, fmt(w), fmt(l), nf, fmt(ad), fmt(as_), fmt(pd), fmt(ps), MODEL[kind]))
+            "nrd=%s nrs=%s sa=0 sb=0 sd=0 model=%s spiceprefix=X}"
+            % (FET[kind], x, y, name, fmt(w), fmt(l), nf, fmt(ad), fmt(as_), fmt(pd), fmt(ps),
+               fmt6(DRIFT_SQUARES / w), fmt6(DRIFT_SQUARES / w), MODEL[kind]))
         # the kit's pfet symbol has its source on top, the nfet its drain
         top, bottom = (s, d) if kind == "p" else (d, s)
         self.label(x + 20, y - 30, top)
