@@ -47,8 +47,12 @@ $(BUILD)/synth/sequencer.spice: rtl/sequencer.sv synth/synth.tcl
 typical: views
 	@for bench in duty wake powerdown pulse; do \
 	  echo "simulate $$bench at typical"; \
-	  signoff sim signoff/samdriv.toml $$bench --corner typical --samples 0 || exit 1; \
+	  signoff sim signoff/samdriv.toml $$bench --corner typical --samples 0 --out $(BUILD)/typical/$$bench || exit 1; \
 	done
+
+# Run the duty bench on to thirty clocks where the output settles slowest
+steady: views
+	signoff sim signoff/samdriv.toml steady --corner typical,slow_hot --samples 0 --at duty=0.1 --out $(BUILD)/steady
 
 test: views unit signoff pending
 

@@ -37,8 +37,9 @@ Findings of the plan
        corner, from a delay that tracks R C. Duty is time above 50%, and the
        bench prints the crossings per period.
      - duty bench at 10% and 90% at every corner (dead_time_rise,
-       dead_time_fall, sw_crossings); the crossings of resistors and
-       capacitors against the transistors are not run yet
+       dead_time_fall, sw_crossings). sw_crossings still misses at
+       slow_cold and 10% (4 crossings) and is pending. The crossings of
+       resistors and capacitors against the transistors are not run yet
    * - R3
      - ss, -40 C, vdd 1.62 V with vdrv 3.6 V: the latch PMOS is 1.5 times
        stronger than at 3.0 V and the shifter's pull-down edge slows to about
@@ -47,8 +48,8 @@ Findings of the plan
      - The pull-down stack is sized for twice the opposing PMOS current at
        that crossing, and the PMOS is weakened by length.
      - the level shifter's own bench at that crossing, run once outside CI
-       (see the level shifter notes); the duty bench's delay at that crossing
-       comes with the next step
+       (pull-down edge 0.59 to 0.76 ns from pwm); the duty bench's delay at
+       that crossing comes with ``make crossings``, which is pending
    * - R4
      - typical and slow_hot at 10%: a precharge with a fixed R_on, a coil
        current started on an edge and a bias started under uic leave 20 to
@@ -57,7 +58,8 @@ Findings of the plan
      - The bench starts at the middle of an on-time, precharges with the
        corner's own R_on, starts the bias and latches settled, and runs
        thirteen clocks.
-     - ``make steady`` (30 clocks against 13 at 10%, typical and slow_hot)
+     - steady bench and its rows steady_valley and steady_duty (30 clocks
+       against 13 at 10%, typical and slow_hot), also run by ``make steady``
    * - R5
      - every corner: a 50% pwm into a discharged output drives the coil to
        1.7 to 2.1 A.
@@ -120,3 +122,60 @@ Findings of the plan
      - minor
      - The delay tracks R C.
      - ``make crossings``, not run yet
+
+Second review
+-------------
+
+A second reading of the plan raised four more cases. Each was run on the
+schematic at the corner that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - slow_hot at 10%: with a rising non-conduction time near 0.5 ns the
+       weak reversal leaves the node well short of vin when the high side
+       turns on, and the averaged output at 10% loses about 1.3% of vin.
+       The line through 10% and 90% then misses 20% by more than the 1%
+       nonlinearity limit, although typical passes.
+     - serious
+     - The model must budget the rising non-conduction time at the slow
+       corners. The rising dead time there is 0.27 to 0.53 ns on the
+       schematic.
+     - nonlinearity row, not built yet and pending with this rule
+   * - S2
+     - A signed duty error passes a row with only a maximum however short
+       the sw pulse is, and the slow corners at 10% err in that direction.
+     - serious
+     - duty_error_pct is the largest magnitude of sw duty less pwm duty over
+       the measured periods. The agreement figure error_pct must be a
+       magnitude too.
+     - tests/measure.test, with errors of each sign; the agreement rule is
+       pending with model_agreement
+   * - S3
+     - With run high, all four shifter rails are low for a moment on both
+       pwm edges, so gates that read the rails alone cannot tell turn-on
+       from turn-off.
+     - serious
+     - Each dead_time side has a latch that keeps the last complete rail
+       state and selects which falling rail acts next. Its state under the
+       vdd-absent hold must be off.
+     - duty bench at every corner and duty (both edges at 2 ns pulse
+       widths); the hold's state is pending with the hold
+   * - S4
+     - A rising dead time of 0.25 ns at the shortest corner less a 3 sigma
+       mismatch of 0.08 ns gives 0.17 ns, while the mismatch row runs only
+       at typical.
+     - serious
+     - Mismatch samples run at the fast corners too. On the schematic the
+       spread of 10 samples is about 0.01 ns (sigma 0.003 ns), and the least
+       sample is 0.223 ns at fast_hot and 90%.
+     - project row dead_time_rise_mismatch_fast (10 samples, fast_cold and
+       fast_hot, 50% and 90%)
+

@@ -9,4 +9,4 @@ The same held for the rising dead time at the fast corners.
 Each side's delay now starts only when its own request has arrived and the other side's output has fallen, through a third series pull-up on the delay's input.
 The dead time is then the delay plus the gates after it, and the spread of the other side's turn-off path drops out.
 The output gate's pull-ups are 48 um, so that this gate path stays short.
-Over the fifteen corner and duty runs the rising dead time is 0.24 to 0.52 ns and the falling one 0.26 to 0.61 ns.
+Over the fifteen corner and duty runs the rising dead time is 0.23 to 0.53 ns and the falling one 0.29 to 0.60 ns.
