@@ -6,12 +6,12 @@ import sys
 from sheet import Sheet, fmt
 
 
-# Delay element. res_high_po is 325 ohm/sq, so 0.35 x 5.2 um is about 5 kohm
-# with its contacts; the MIM is about 2 fF/um2 plus its edge. R C is then
-# about 0.1 ns, and the delay 0.69 R C plus the gates around it.
-# The low side's R is four times longer. Its delay runs beside the high
-# side's slower turn-off path, and a short one left the falling dead time to
-# the interlock alone, about 0.2 ns at typical.
+# Delay element. res_high_po is 325 ohm/sq, so 0.35 x 1 um is about 1 kohm
+# with its contacts, into a MIM of about 25 fF with the inverter's gate. The
+# R C adds a few tens of picoseconds. The delay starts at the other side's
+# turn-off, and the gates after it set most of the dead time. A longer R
+# raised the slow corners more than the fast ones, because the res and cap
+# corners move with the process corners.
 RES_W = 0.35
 RES_L = {"h": 1.0, "l": 1.0}
 CAP_W, CAP_L = 3.2, 3.2
@@ -106,10 +106,10 @@ def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
            "MIM %s x %s um: the C of the delay" % (fmt(CAP_W), fmt(CAP_L)))
     x += step
     sh.fet(x, y2, "p", "MP%sdn" % p, n("donb"), n("rc"), "vdrv", 8, 0.5,
-           "4 um: with MNdn the trip sits a little under vdrv/2")
+           "8 um: with MNdn the trip sits a little under vdrv/2")
     x += step
     sh.fet(x, y2, "n", "MN%sdn" % p, n("donb"), n("rc"), "vss", 12, 0.5,
-           "4 um: drives the output stack, small beside C")
+           "12 um: drives MO2, the output's last edge")
     x += step
     # output: X_on = nor(X_reqbd, X_donb, oth_on), the interlock at the end
     out = [
@@ -134,8 +134,8 @@ def main():
     sh.pins(-400, pins)
     sh.text(-400, -260, "dead_time: typed out by xschem/dead_time.py, which carries the reasons;"
             " edit that script, not this file.", 0.3)
-    sh.text(-400, -220, "Turn-off is gates only. Turn-on waits R C (res_high_po into MIM) from the request,"
-            " and for the other side's output to be low.", 0.3)
+    sh.text(-400, -220, "Turn-off is gates only. Turn-on waits for the request and for the other side's output"
+            " to be low, then for R C (res_high_po into MIM) and the output gate.", 0.3)
     sh.text(-400, -180, "The high side's turn-off path is two inverters longer, so the low side leads by"
             " about 0.2 ns.", 0.3)
     sh.mim(-400, 500, "CBP", "vbp", "vdrv", 5, 5,

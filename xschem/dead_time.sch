@@ -15,7 +15,7 @@ C {opin.sym} -400 280 0 0 {name=p8 lab=ls_on}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdrv}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
 T {dead_time: typed out by xschem/dead_time.py, which carries the reasons; edit that script, not this file.} -400 -260 0 0 0.3 0.3 {}
-T {Turn-off is gates only. Turn-on waits R C (res_high_po into MIM) from the request, and for the other side's output to be low.} -400 -220 0 0 0.3 0.3 {}
+T {Turn-off is gates only. Turn-on waits for the request and for the other side's output to be low, then for R C (res_high_po into MIM) and the output gate.} -400 -220 0 0 0.3 0.3 {}
 T {The high side's turn-off path is two inverters longer, so the low side leads by about 0.2 ns.} -400 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 500 0 0 {name=CBP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 470 0 0 {name=l1 lab=vbp}
@@ -191,13 +191,13 @@ C {lab_pin.sym} 1340 570 0 0 {name=l112 lab=vdrv}
 C {lab_pin.sym} 1300 600 0 0 {name=l113 lab=h_rc}
 C {lab_pin.sym} 1340 630 0 0 {name=l114 lab=h_donb}
 C {lab_pin.sym} 1340 600 0 0 {name=l115 lab=vdrv}
-T {MPhdn: 4 um: with MNdn the trip sits a little under vdrv/2} 1280 650 0 0 0.2 0.2 {}
+T {MPhdn: 8 um: with MNdn the trip sits a little under vdrv/2} 1280 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 600 0 0 {name=MNhdn W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0116667 nrs=0.0116667 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1560 570 0 0 {name=l116 lab=h_donb}
 C {lab_pin.sym} 1520 600 0 0 {name=l117 lab=h_rc}
 C {lab_pin.sym} 1560 630 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 1560 600 0 0 {name=l119 lab=vss}
-T {MNhdn: 4 um: drives the output stack, small beside C} 1500 650 0 0 0.2 0.2 {}
+T {MNhdn: 12 um: drives MO2, the output's last edge} 1500 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 600 0 0 {name=MO5h W=48 L=0.5 nf=1 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.00291667 nrs=0.00291667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 570 0 0 {name=l120 lab=vdrv}
 C {lab_pin.sym} 1740 600 0 0 {name=l121 lab=ls_on}
@@ -380,13 +380,13 @@ C {lab_pin.sym} 1340 1770 0 0 {name=l237 lab=vdrv}
 C {lab_pin.sym} 1300 1800 0 0 {name=l238 lab=l_rc}
 C {lab_pin.sym} 1340 1830 0 0 {name=l239 lab=l_donb}
 C {lab_pin.sym} 1340 1800 0 0 {name=l240 lab=vdrv}
-T {MPldn: 4 um: with MNdn the trip sits a little under vdrv/2} 1280 1850 0 0 0.2 0.2 {}
+T {MPldn: 8 um: with MNdn the trip sits a little under vdrv/2} 1280 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 1800 0 0 {name=MNldn W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0116667 nrs=0.0116667 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1560 1770 0 0 {name=l241 lab=l_donb}
 C {lab_pin.sym} 1520 1800 0 0 {name=l242 lab=l_rc}
 C {lab_pin.sym} 1560 1830 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 1560 1800 0 0 {name=l244 lab=vss}
-T {MNldn: 4 um: drives the output stack, small beside C} 1500 1850 0 0 0.2 0.2 {}
+T {MNldn: 12 um: drives MO2, the output's last edge} 1500 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 1800 0 0 {name=MO5l W=48 L=0.5 nf=1 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.00291667 nrs=0.00291667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 1770 0 0 {name=l245 lab=vdrv}
 C {lab_pin.sym} 1740 1800 0 0 {name=l246 lab=hs_on}

@@ -14,15 +14,15 @@ Gate buffers into the switch arrays
 .param vsupply=3.3
 .temp 25
 
-* model the dead_time output NOR: three 24 um PMOS in series, a 12 um NMOS
+* model the dead_time output NOR: three 48 um PMOS in series, a 12 um NMOS
 * and the drains of its two 2 um holds
 .subckt driver a y vp vn
-Xp1 p1 vn vp vp sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 sa=0 sb=0 sd=0 mult=1
-Xp2 p2 vn p1 vp sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 sa=0 sb=0 sd=0 mult=1
-Xp3 y a p2 vp sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 sa=0 sb=0 sd=0 mult=1
-Xn1 y a vn vn sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 sa=0 sb=0 sd=0 mult=1
-Xn2 y vn vn vn sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 mult=1
-Xn3 y vn vn vn sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 mult=1
+Xp1 p1 vn vp vp sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.00291667 nrs=0.00291667 sa=0 sb=0 sd=0 mult=1
+Xp2 p2 vn p1 vp sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.00291667 nrs=0.00291667 sa=0 sb=0 sd=0 mult=1
+Xp3 y a p2 vp sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.00291667 nrs=0.00291667 sa=0 sb=0 sd=0 mult=1
+Xn1 y a vn vn sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0116667 nrs=0.0116667 sa=0 sb=0 sd=0 mult=1
+Xn2 y vn vn vn sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1
+Xn3 y vn vn vn sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1
 .ends
 
 * give each buffer its own supply to read its charge

@@ -6,5 +6,5 @@ buffer_ls had two stages, and its 8 um turn-on NMOS had to pull down about 0.9 p
 gl rose to 0.07 V and fell back.
 
 Both buffers are now chains with a fan-out near 3 per stage, five stages in buffer_hs and four in buffer_ls, typed out by xschem/buffer.py.
-A 0.8 ns request at the buffer input now reaches gl 0.59 ns wide at slow_hot in benches/blocks/buffer_tb.sp, and the 90% runs measure at every corner.
-The turn-off and turn-on paths of both buffers stay within 0.1 ns of each other from ss at 105 C to ff at -40 C.
+In benches/blocks/buffer_tb.sp at ss and 105 C, a request 0.85 ns wide at the buffer input now holds gl above 1.0 V for 0.66 ns, and the 90% duty runs measure at every corner.
+In the same bench the two turn-off paths (to the 1.0 V points) differ by 0.07 to 0.11 ns from ss at 105 C to ff at -40 C, the high side's being the faster, and each buffer's turn-on path stays within 0.07 ns of its turn-off path.
