@@ -57,7 +57,9 @@ Findings of the plan
      - serious
      - The bench starts at the middle of an on-time, precharges with the
        corner's own R_on, starts the bias and latches settled, and runs
-       thirteen clocks.
+       thirteen clocks. It then holds the output at the average of sw over
+       the last period for the first 9.5 clocks, because the precharge alone
+       still left 9 to 13 mA at clocks 11 and 12.
      - steady bench and its rows steady_valley and steady_duty (30 clocks
        against 13 at 10%, typical and slow_hot), also run by ``make steady``
    * - R5

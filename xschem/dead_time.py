@@ -17,12 +17,19 @@ RES_L = {"h": 1.0, "l": 1.0}
 CAP_W, CAP_L = 3.2, 3.2
 
 
+def place(sh, x, y, step, devices):
+    for kind, name, d, g, s, w, l, why in devices:
+        sh.fet(x, y, kind, name, d, g, s, w, l, why)
+        x += step
+    return x
+
+
 def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
     """One side at row y0. lead: this side's turn-off path has no extra pair."""
     n = lambda s: "%s_%s" % (p, s)
     x = 0
     step = 220
-    row = [
+    rails = [
         ("p", "MP%snb" % p, n("nb"), x_n, "vdrv", 8, 0.5,
          "8 um lifts X_nb fast on the falling X_n (turn-on edge)"),
         ("n", "MN%snb" % p, n("nb"), x_n, "vss", 2, 0.5,
@@ -30,9 +37,7 @@ def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
         ("p", "MP%spb" % p, n("pb"), x_p, "vdrv", 2, 0.5, "X_pb only feeds the side latch"),
         ("n", "MN%spb" % p, n("pb"), x_p, "vss", 1, 0.5, "as MNnb, for a lighter load"),
     ]
-    for kind, name, d, g, s, w, l, why in row:
-        sh.fet(x, y0, kind, name, d, g, s, w, l, why)
-        x += step
+    x = place(sh, x, y0, step, rails)
     # side latch: X_s = nand(X_pb, X_sb), X_sb = nand(X_nb, X_s); minimum
     # devices, it only records which rail acts next
     latch = [
@@ -59,26 +64,21 @@ def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
         ("p", "ME%s" % p, n("reqb"), n("sb"), n("ap"), 16, 0.5, "in parallel with MF under MD"),
         ("p", "MF%s" % p, n("reqb"), n("nb"), n("ap"), 16, 0.5, "in parallel with ME under MD"),
     ]
-    for kind, name, d, g, s, w, l, why in req:
-        sh.fet(x, y1, kind, name, d, g, s, w, l, why)
-        x += step
+    x = place(sh, x, y1, step, req)
     if lead:
         reqbd = n("reqb")
     else:
         # the high side's turn-off path is two inverters longer, so that the
         # low side turns off about 0.2 ns sooner at typical
         # the lag acts on the turn-off edge alone: weak MNx1 and MPx2
-        sh.fet(x, y1, "p", "MP%sx1" % p, n("rq1"), n("reqb"), "vdrv", 4, 0.5,
-               "4 um: the turn-on edge passes fast")
-        x += step
-        sh.fet(x, y1, "n", "MN%sx1" % p, n("rq1"), n("reqb"), "vss", 1.0, 0.5,
-               "1 um: slow on the turn-off edge, the high side's lag")
-        x += step
-        sh.fet(x, y1, "p", "MP%sx2" % p, n("reqbd"), n("rq1"), "vdrv", 6, 0.5,
-               "6 um lifts MO1 and MO3 on the turn-off edge, with the lag")
-        x += step
-        sh.fet(x, y1, "n", "MN%sx2" % p, n("reqbd"), n("rq1"), "vss", 6, 0.5, "6 um: the turn-on edge passes fast")
-        x += step
+        lag = [
+            ("p", "MP%sx1" % p, n("rq1"), n("reqb"), "vdrv", 4, 0.5, "4 um: the turn-on edge passes fast"),
+            ("n", "MN%sx1" % p, n("rq1"), n("reqb"), "vss", 1.0, 0.5, "1 um: slow on the turn-off edge, the high side's lag"),
+            ("p", "MP%sx2" % p, n("reqbd"), n("rq1"), "vdrv", 6, 0.5,
+             "6 um lifts MO1 and MO3 on the turn-off edge, with the lag"),
+            ("n", "MN%sx2" % p, n("reqbd"), n("rq1"), "vss", 6, 0.5, "6 um: the turn-on edge passes fast"),
+        ]
+        x = place(sh, x, y1, step, lag)
         reqbd = n("reqbd")
     y2 = y1 + 300
     x = 0
@@ -96,21 +96,18 @@ def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
          "series pull-up next to X_en, as the other side's turn-off comes last"),
         ("n", "MNen%s" % p, n("en"), x_n, "vss", 1, 0.5, "resets the delay once X_n has risen"),
     ]
-    for kind, name, d, g, s, w, l, why in dly:
-        sh.fet(x, y2, kind, name, d, g, s, w, l, why)
-        x += step
+    x = place(sh, x, y2, step, dly)
     sh.res(x, y2, "R%s" % p, n("en"), n("rc"), RES_W, RES_L[p],
            "res_high_po 0.35 x %s um: the R of the delay" % fmt(RES_L[p]))
     x += step
     sh.mim(x, y2, "C%s" % p, n("rc"), "vss", CAP_W, CAP_L,
            "MIM %s x %s um: the C of the delay" % (fmt(CAP_W), fmt(CAP_L)))
     x += step
-    sh.fet(x, y2, "p", "MP%sdn" % p, n("donb"), n("rc"), "vdrv", 8, 0.5,
-           "8 um: with MNdn the trip sits a little under vdrv/2")
-    x += step
-    sh.fet(x, y2, "n", "MN%sdn" % p, n("donb"), n("rc"), "vss", 12, 0.5,
-           "12 um: drives MO2, the output's last edge")
-    x += step
+    inverter = [
+        ("p", "MP%sdn" % p, n("donb"), n("rc"), "vdrv", 8, 0.5, "8 um: with MNdn the trip sits a little under vdrv/2"),
+        ("n", "MN%sdn" % p, n("donb"), n("rc"), "vss", 12, 0.5, "12 um: drives MO2, the output's last edge"),
+    ]
+    x = place(sh, x, y2, step, inverter)
     # output: X_on = nor(X_reqbd, X_donb, oth_on), the interlock at the end
     out = [
         ("p", "MO5%s" % p, n("om1"), oth_on, "vdrv", 48, 0.5,
@@ -122,9 +119,7 @@ def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
         ("n", "MO4%s" % p, own_on, n("donb"), "vss", 2, 0.5, "holds X_on low while the delay runs"),
         ("n", "MO6%s" % p, own_on, oth_on, "vss", 2, 0.5, "holds X_on low while the other side is on"),
     ]
-    for kind, name, d, g, s, w, l, why in out:
-        sh.fet(x, y2, kind, name, d, g, s, w, l, why)
-        x += step
+    x = place(sh, x, y2, step, out)
 
 
 def main():

@@ -59,20 +59,19 @@ class Sheet:
         self.text(x - 40, y + 50, "%s: %s" % (name, reason))
 
     def mim(self, x, y, name, top, bottom, w, l, reason):
-        self.lines.append(
-            "C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X}"
-            % (x, y, name, fmt(w), fmt(l)))
-        self.label(x, y - 30, top)
-        self.label(x, y + 30, bottom)
-        self.text(x - 40, y + 50, "%s: %s" % (name, reason))
+        self.passive(x, y, "cap_mim_m3_1", "name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X"
+                     % (name, fmt(w), fmt(l)), name, top, bottom, reason)
 
     def res(self, x, y, name, p, m, w, l, reason):
-        self.lines.append(
-            "C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s W=%s L=%s model=res_high_po spiceprefix=X mult=1}"
-            % (x, y, name, fmt(w), fmt(l)))
-        self.label(x, y - 30, p)
-        self.label(x, y + 30, m)
-        self.label(x - 20, y, "vss")
+        self.passive(x, y, "res_high_po", "name=%s W=%s L=%s model=res_high_po spiceprefix=X mult=1"
+                     % (name, fmt(w), fmt(l)), name, p, m, reason, body="vss")
+
+    def passive(self, x, y, symbol, attributes, name, top, bottom, reason, body=None):
+        self.lines.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {%s}" % (symbol, x, y, attributes))
+        self.label(x, y - 30, top)
+        self.label(x, y + 30, bottom)
+        if body is not None:
+            self.label(x - 20, y, body)
         self.text(x - 40, y + 50, "%s: %s" % (name, reason))
 
     def write(self, out):
