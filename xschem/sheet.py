@@ -34,7 +34,10 @@ class Sheet:
     def text(self, x, y, words, size=0.2):
         self.lines.append("T {%s} %d %d 0 0 %s %s {}" % (words, x, y, size, size))
 
-    def fet(self, x, y, kind, name, d, g, s, w, l, reason, b=None, nf=1):
+    def wire(self, x1, y1, x2, y2, net):
+        self.lines.append("N %d %d %d %d {lab=%s}" % (x1, y1, x2, y2, net))
+
+    def fet(self, x, y, kind, name, d, g, s, w, l, reason, b=None, nf=1, wired=(), note=(-40, 50)):
         # junction areas as the kit symbol: drains on the inner strips, 0.29 um diffusion
         wf = w / nf
         ndrain = (nf + 1) // 2
@@ -51,12 +54,13 @@ class Sheet:
             % (FET[kind], x, y, name, fmt(w), fmt(l), nf, fmt(ad), fmt(as_), fmt(pd), fmt(ps),
                fmt6(DRIFT_SQUARES / w), fmt6(DRIFT_SQUARES / w), MODEL[kind]))
         # the kit's pfet symbol has its source on top, the nfet its drain
+        # wired: pins that the caller reaches with wires instead of labels
         top, bottom = (s, d) if kind == "p" else (d, s)
-        self.label(x + 20, y - 30, top)
-        self.label(x - 20, y, g)
-        self.label(x + 20, y + 30, bottom)
-        self.label(x + 20, y, b)
-        self.text(x - 40, y + 50, "%s: %s" % (name, reason))
+        for pin, px, py, net in (("top", 20, -30, top), ("gate", -20, 0, g), ("bottom", 20, 30, bottom),
+                                 ("body", 20, 0, b)):
+            if pin not in wired:
+                self.label(x + px, y + py, net)
+        self.text(x + note[0], y + note[1], "%s: %s" % (name, reason))
 
     def mim(self, x, y, name, top, bottom, w, l, reason):
         self.passive(x, y, "cap_mim_m3_1", "name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X"
