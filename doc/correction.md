@@ -11,8 +11,8 @@ The timer is a cap_mim_m3_1 capacitor, C_T, with three phases in each period.
 
 | Phase | Starts | Ends | Current into C_T |
 |---|---|---|---|
-| clear | the low side is on (gl sensed high) or both channels are off (run low) | the low side's turn-off | none, C_T is held at the reference |
-| charge | gl falls through the sense inverter's trip | sw rises through about 0.7 to 0.8 vin, or the high-side request goes off | I_C from a vbp mirror |
+| clear | the low side's request is on (ls_on high) or both channels are off (run low) | ls_on falls | none, C_T is held at the reference |
+| charge | gl falls through a low trip of its sense inverter | sw rises through about 0.7 to 0.8 vin | I_C from a vbp mirror |
 | discharge | the high-side request goes off and the charge has ended | C_T is back at the reference | I_D = I_C / k from a matched vbn mirror |
 
 The high side's turn-off is held from the request going off until the discharge ends, so the sw pulse is stretched by k times the charge time.
@@ -22,25 +22,27 @@ The stretch of the base, k times the base, is a fixed duty offset that takes the
 The reference is the trip point of the comparator itself.
 During clear, the comparator inverter's input and output are shorted, so C_T settles to its own trip voltage (about vdrv/2), and the discharge ends when C_T crosses that voltage again.
 The comparator's threshold and the clear switch's charge injection are the same at every duty, so they add to the fixed offset only.
-The comparator inverter is current-starved from vbp and vbn, so it draws nothing in power-down.
+The comparator must have a delay that is small and nearly the same at every corner (at most 0.37 ns at slow_hot and 90%, with a spread of at most 0.1 ns), so it is either starved by about ten bias units or an unstarved gain stage that is switched off with the macro.
+It draws nothing in power-down.
 
 ## Sizing by budget
 
 | Item | Value | Reason |
 |---|---|---|
-| k | about 0.5, from `make linearity` | at slow_hot the 10% stretch must exceed the 50% one by 0.19 to 0.65 ns, and the lateness difference is 0.79 ns, so k lies between 0.24 and 0.82 |
-| I_C | 2 to 4 bias units (20 to 40 uA) | sets the swing on C_T |
-| C_T | about 100 fF | 40 uA for 3 ns, the longest charge (a 1 ns pwm pulse at slow_cold), swings C_T 1.2 V, inside the mirrors' headroom around vdrv/2 |
+| k | from `make linearity`, with both the 10% and the 90% ends corrected | the charge time at 10% less that at 50% is about 0.51 ns at slow_hot, so the 0.19 to 0.65 ns rule puts k between 0.37 and 1.26, and the charge time at 90% is also 0.16 to 0.45 ns longer than at 50%, which moves the endpoint line |
+| I_C | 2 to 4 bias units | one unit is 5.6 uA at slow_cold and 20 uA at fast_hot, so the swing on C_T moves with the corner while the share does not |
+| C_T | about 100 fF | the longest real charge (0.82 ns) at 40 uA lifts C_T by 0.33 V, well inside the mirrors' headroom around vdrv/2 |
 | slope at the trip | I_D / C_T, about 0.8 V/ns at k = 0.5 | the comparator's delay at this slope is part of the fixed offset, and a steeper slope keeps its spread over corners small |
 | sw sense | g5v0d10v5 inverter on vdrv, trip as high as the devices allow (about 0.7 vin) | a half swing (the slow_cold plateau near vin/2) must not stop the timer, while a full swing passes the trip at once |
-| gl sense | g5v0d10v5 inverter of the same size as the sw sense | the two sense delays cancel in the charge time |
+| gl sense | g5v0d10v5 inverter with a low trip | the charge starts as the low side stops conducting |
 
 ## Turn-off never waits for the bias
 
 Both complement rails (hs_n, ls_n) are high only while both requests are off, that is while run is low or vdd is absent.
 On a pwm edge, the rail that rises is the latch's slow pull-up edge and the one that falls is the fast pull-down, so there is no moment in normal operation at which both complement rails are high.
 A plain NAND of hs_n and ls_n therefore releases the hold and clears C_T through gates that need no bias, so that when en falls while the correction holds charge, the high side turns off within the turn-off path's delay.
-The charge path also needs the high-side request to be on, so C_T does not charge while the macro is disabled and the first pulse after release is not held longer.
+C_T is cleared while both channels are off, so the first pulse after release is not held longer.
+The sw sense inverter is switched off with the macro too, because with both switches off sw follows the output and can rest at the inverter's trip.
 
 ## Ports
 
@@ -49,6 +51,6 @@ sw swings from about -1.8 V to vin + 1.6 V, inside the 5.5 V gate rating of the 
 
 ## Hazards
 
-- At 10% duty at slow_hot, the charge (until sw rises, about 2.7 ns after pwm rises) and the high-side request going off (about 2.9 ns after pwm rises) are close. The discharge waits for both.
-- A pwm pulse too short to turn the high side on ends the charge with the request, and the clear at the next low-side on-time removes the charge.
-- At 90% the low side is on for about 1.5 ns, and the clear must settle C_T in that time.
+- At slow_hot and 10% the high-side request goes off (2.61 ns after pwm rises) before sw reaches 0.8 vin (2.76 ns). The charge therefore ends on the sw sense alone, and the request going off only allows the discharge to start.
+- A lone 1 ns pwm pulse drops its request before gl falls, so it gets no stretch, and any charge is removed by the next clear.
+- At 90% gl stays above 0.75 vin for only 0.03 to 1.07 ns over the corners, which is why the clear is taken from ls_on and not from gl. C_T must settle within the shortest low-side request.
