@@ -181,3 +181,68 @@ schematic at the corner that shows it.
      - project row dead_time_rise_mismatch_fast (10 samples, fast_cold and
        fast_hot, 50% and 90%)
 
+
+Review of the pulse-width correction
+------------------------------------
+
+The correction of the dead-time generator (see ``doc/correction.md``) was
+read before it was built, against the specification and the plan, with the
+timings of the first circuit measured at the five corners and 10%, 50% and
+90% duty (duty bench, schematic, copies with extra probes) and small decks
+of a trial sense inverter, mirror and comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - slow_hot at 10%: the high-side request goes off 2.61 ns after pwm
+       rises, before sw reaches 0.8 vin at 2.76 ns, so a charge that also
+       ended on the request would stop 0.15 ns early.
+     - serious
+     - The charge ends on the sw sense alone. The request going off only
+       allows the discharge to start.
+     - duty bench at slow_hot and 10%
+   * - P2
+     - slow_hot at 90%: gl peaks at 0.752 vin and stays above 0.75 vin for
+       0.03 ns, so a clear taken from gl would be a runt or missing.
+     - serious
+     - The clear is taken from ls_on, which swings fully, and gl is sensed
+       through a low trip for the start of the charge.
+     - duty bench at 90% at every corner
+   * - P3
+     - A comparator starved by one bias unit (5.6 uA at slow_cold, 20 uA at
+       fast_hot) takes 1.19 to 2.26 ns to switch, a spread of 5.4% of duty.
+     - serious
+     - The comparator is starved by about ten units or is an unstarved gain
+       stage switched off with the macro. Its delay with the hold gate is at
+       most 0.37 ns at slow_hot and 90%, with a spread of at most 0.1 ns.
+     - dead-time block bench at the five corners, duty rows
+   * - P4
+     - The budget, recomputed with k = 0.5: removing the lag inverters
+       gives back 0.32 to 0.56 ns, and the charge time at 90% is 0.16 to
+       0.45 ns longer than at 50%, so the duty error would span -0.83%
+       (slow_hot, 10%) to +2.41% (slow_hot, 90%).
+     - minor
+     - k is chosen with ``make linearity`` with both ends corrected, and
+       the duty error is re-centred on the built circuit.
+     - ``make linearity``, duty rows
+   * - P5
+     - A disable bench with en falling 1 ns after sw rises misses the hold,
+       which ends 3.0 to 3.2 ns after pwm rises.
+     - minor
+     - en falls at offsets from the high-side request going off that lie
+       inside the hold.
+     - disable bench at every corner
+   * - P6
+     - With both switches off, sw follows the output and can rest at the sw
+       sense inverter's trip, where a trial inverter draws 14.2 uA at
+       fast_hot.
+     - minor
+     - The sw sense is switched off with the macro.
+     - powerdown bench with the output at the sense trip
