@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COIL := spiral -turns 2 -outer 2000 -width 100 -space 50 -thick 20 -freq 50e6
 export TMPDIR := /tmp
 
-.PHONY: all views netlist coil synth typical test unit signoff pending steady clean
+.PHONY: all views netlist coil synth typical test unit signoff pending steady crossings clean
 
 all: views typical
 
@@ -53,6 +53,21 @@ typical: views
 # Run the duty bench on to thirty clocks where the output settles slowest
 steady: views
 	signoff sim signoff/samdriv.toml steady --corner typical,slow_hot --samples 0 --at duty=0.1 --out $(BUILD)/steady
+
+# Run each block's bench, and the duty bench, at the crossings of the ranges
+CROSSINGS := ss_cold_lowvdd_highvin ss_cold_highvdd_lowvin ff_hot_lowvdd_lowvin ss_rc_low ff_rc_high
+BLOCK_BENCHES := bias switch buffer
+crossings: views
+	@rm -rf $(BUILD)/crossings
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(BLOCK_BENCHES); do echo "$$bench $$corner"; done; \
+	  for duty in 0.1 0.5 0.9; do echo "duty $$corner --at duty=$$duty"; done; \
+	done | xargs -P 4 -L 1 sh -c 'name=$$0@$$1$${3:+_$$3}; echo "crossings: $$name"; \
+	  signoff sim benches/blocks.toml $$0 --corner $$1 --samples 0 $$2 $$3 --out $(BUILD)/crossings/$$name \
+	  >$(BUILD)/crossings/$$name.log 2>&1 || echo "crossings: $$name failed"'
+	tclsh benches/crossings.tcl $(BUILD)/crossings >$(BUILD)/crossings/table.md
+	@cat $(BUILD)/crossings/table.md
 
 test: views unit signoff pending
 

@@ -1,11 +1,9 @@
 Bias start-up, mirror currents and power-down
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/bias.spice
+.include build/xschem/bias.spice
 
-* set corner supplies and temperature
-.param vsupply=3.3
-.param vlogic=1.8
-.temp 25
+* take the corner's supplies from the run
+.param vsupply={vin}
+.param vlogic={vdd}
 
 * define the unit gates of the interface
 .subckt unit_n d g s

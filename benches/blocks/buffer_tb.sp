@@ -1,18 +1,11 @@
 Gate buffers into the switch arrays
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/buffer_hs.spice
-.include ../../build/xschem/buffer_ls.spice
-.include ../../build/xschem/switch_hs.spice
-.include ../../build/xschem/switch_ls.spice
+.include build/xschem/buffer_hs.spice
+.include build/xschem/buffer_ls.spice
+.include build/xschem/switch_hs.spice
+.include build/xschem/switch_ls.spice
 
-* Run a copy with the corner's .lib section, .temp and vsupply set below
-* (tt 25 C 3.3 V, ss -40 C or 105 C 3.0 V, ff -40 C or 105 C 3.6 V), from a
-* folder whose .spiceinit sets ngbehavior=hsa as signoff does. That mode bins
-* the kit's models by finger width; without it a device over 1 mm finds no bin.
-
-* set corner supply and temperature
-.param vsupply=3.3
-.temp 25
+* take the corner's supply from the run
+.param vsupply={vin}
 
 * model the dead_time output NOR: three 48 um PMOS in series, a 12 um NMOS
 * and the drains of its two 2 um holds

@@ -1,11 +1,9 @@
 Switch arrays on-resistance and capacitance
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/switch_hs.spice
-.include ../../build/xschem/switch_ls.spice
+.include build/xschem/switch_hs.spice
+.include build/xschem/switch_ls.spice
 
-* set corner supply and temperature
-.param vsupply=3.3
-.temp 25
+* take the corner's supply from the run
+.param vsupply={vin}
 
 * drive both gates fully on
 Vin vin 0 {vsupply}
