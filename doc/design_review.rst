@@ -182,6 +182,110 @@ schematic at the corner that shows it.
        fast_hot, 50% and 90%)
 
 
+Review of the first circuit
+---------------------------
+
+The first circuit was read at its netlists and at its schematic waveforms at
+every corner, with steady averages from 40-clock runs and the switch channel
+currents probed in a copy of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Steady averages of sw against duty at slow_hot bow 1.83% of vin from
+       the line through 10% and 90% (typical 1.02%). At 10% the valley is
+       only -20 mA, the node barely moves before the high side turns on,
+       and the pulse loses about 0.6 ns against 50%.
+     - serious
+     - A per-cycle pulse-width correction in dead_time stretches each sw
+       pulse by a share of its own rising lateness (``doc/correction.md``).
+     - ``make linearity`` (``doc/linearity.md``), duty rows at every corner
+   * - C2
+     - slow_cold at 10%: delay_fall reads 0.176 ns, because the pwm fall is
+       paired with the ring-back dip of sw after its rise. The true delay is
+       about 2.1 ns.
+     - serious
+     - Each delay pairs an input edge with the settled sw edge that follows
+       it.
+     - ``tests/measure.test``, case with a ring-back dip before the true
+       edge
+   * - C3
+     - typical at 20%: between clocks 11 and 12 and clocks 28 and 29 the
+       valley moves 90 mA and the duty 0.44%.
+     - serious
+     - The start of the duty bench is corrected at its cause, at every duty.
+     - steady rows at 10%, 20%, 50% and 90%, typical and slow_hot
+   * - C4
+     - fast_hot at 90% with mismatch: the rising dead time is 0.223 ns
+       against the 0.2 ns minimum.
+     - serious
+     - The rising dead time is centred in its window by the redesign of
+       dead_time.
+     - dead_time_rise_mismatch_fast
+   * - C5
+     - A MIM of about 20 fF behind 1 kohm, left unconnected, moves the
+       rising delay by 14 to 25 ps, which no row fails.
+     - serious
+     - The layout fault is aimed at the check that a designer would rely on
+       for that slip.
+     - the faults check of ``signoff run signoff/core.toml``, once the core
+       is drawn
+   * - C6
+     - The second step adds about 340 CPU-minutes to CI at the plan's
+       per-run ceilings.
+     - serious
+     - The powerup bench takes a step that suits its ramps, and each
+       bench's run time is recorded.
+     - the time of the whole CI run, in the README
+   * - C7
+     - The correction as first proposed overshoots with a full copy of the
+       lateness, adds 0.22 to 0.27 ns at every duty, decides at vin/2 on the
+       slow_cold plateau, and waits for the bias to release the hold.
+     - serious
+     - A share below one, the low-side lead removed, a sense trip near
+       0.8 vin, and a clear and release through plain gates whenever run is
+       low.
+     - ``make linearity``, duty rows, disable bench at every corner
+   * - c1
+     - The duty error spreads from -2.37% to about +1.5% over corners and
+       duties.
+     - minor
+     - The duty error is re-centred, and the bench prints the signed error
+       (duty_error_signed_pct) beside its magnitude.
+     - duty rows
+   * - c2
+     - sw reaches -1.0 to -1.8 V in the falling dead time and overshoots vin
+       by up to 1.6 V in the rising one (the switches' body diodes).
+     - minor
+     - Stated in the README.
+     - none (a property of the power stage)
+   * - c3
+     - slow_cold at 10%: gh's fall pulls sw back through vin/2, which gives
+       the four crossings of sw_crossings.
+     - minor
+     - Left to the redesign of dead_time.
+     - sw_crossings
+   * - c4
+     - The 13-clock duty bench reads -23.5 mA of valley at slow_hot and 10%
+       against -20.3 mA after 40 clocks.
+     - minor
+     - As C3.
+     - steady rows
+   * - c5
+     - dead_time and the buffers are schematics of labels with no wires, and
+       the level shifter gives no reason for its device sizes.
+     - minor
+     - The buffers' chains and the redesigned dead_time are drawn with
+       wires, and every device carries a reason for its size.
+     - none (read by hand)
+
 Review of the pulse-width correction
 ------------------------------------
 
