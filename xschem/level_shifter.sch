@@ -8,7 +8,7 @@ T {Level shifter} -400 -400 0 0 0.5 0.5 {}
 T {Two identical channels. Each rail falls through a thin input device under a g5v0d10v5 cascode whose gate is at vdd.
 A channel's complement rail (hs_n, ls_n) falls on a rising request and its true rail (hs_p, ls_p) on a falling one.
 The rising request passes pwm_b and a gate, the falling request one gate driven by pwm, so both edges arrive together.
-While vdd is absent, sense and hold rise with vdrv and MHh, MHl pull both true rails low, so both channels read off.} -400 -340 0 0 0.25 0.25 {}
+While vdd is absent, hold rises with vdrv and MHh, MHl pull both true rails low, so both channels read off.} -400 -340 0 0 0.25 0.25 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=pwm}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=run}
 C {opin.sym} -400 80 0 0 {name=p3 lab=hs_p}
@@ -251,38 +251,18 @@ C {lab_pin.sym} 3620 1530 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 3620 1500 0 0 {name=l152 lab=vss}
 T {MDl: 4/0.5, as MDh} 3560 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1900 0 0 {name=MS W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1870 0 0 {name=l153 lab=sense}
+C {lab_pin.sym} 20 1870 0 0 {name=l153 lab=hold}
 C {lab_pin.sym} -20 1900 0 0 {name=l154 lab=vdd}
 C {lab_pin.sym} 20 1930 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 20 1900 0 0 {name=l156 lab=vss}
-T {MS: 2/1, pulls sense low once vdd passes 0.7 to 1.0 V, well above the thin threshold and below 1.62 V} -40 1950 0 0 0.2 0.2 {}
+T {MS: 2/1, pulls hold under 0.3 V once vdd passes 0.9 to 1.1 V, well above the thin threshold and below 1.62 V} -40 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1900 0 0 {name=MR W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.333333 nrs=0.333333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1870 0 0 {name=l157 lab=vdrv}
 C {lab_pin.sym} 380 1900 0 0 {name=l158 lab=vdd}
-C {lab_pin.sym} 420 1930 0 0 {name=l159 lab=sense}
+C {lab_pin.sym} 420 1930 0 0 {name=l159 lab=hold}
 C {lab_pin.sym} 420 1900 0 0 {name=l160 lab=vdrv}
-T {MR: 0.42/20 with its gate at vdd, under 0.3 uA once vdd is up and under 1.5 uA while vdd passes the trip} 360 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1900 0 0 {name=MHIp W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 1870 0 0 {name=l161 lab=vdrv}
-C {lab_pin.sym} 780 1900 0 0 {name=l162 lab=sense}
-C {lab_pin.sym} 820 1930 0 0 {name=l163 lab=sense_b}
-C {lab_pin.sym} 820 1900 0 0 {name=l164 lab=vdrv}
-T {MHIp: 1 um, sense sits at a rail, so no static current} 760 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1900 0 0 {name=MHIn W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1870 0 0 {name=l165 lab=sense_b}
-C {lab_pin.sym} 1180 1900 0 0 {name=l166 lab=sense}
-C {lab_pin.sym} 1220 1930 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 1220 1900 0 0 {name=l168 lab=vss}
-T {MHIn: 1 um, as MHIp} 1160 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1900 0 0 {name=MHOp W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 1870 0 0 {name=l169 lab=vdrv}
-C {lab_pin.sym} 1580 1900 0 0 {name=l170 lab=sense_b}
-C {lab_pin.sym} 1620 1930 0 0 {name=l171 lab=hold}
-C {lab_pin.sym} 1620 1900 0 0 {name=l172 lab=vdrv}
-T {MHOp: 1 um, hold only moves with the supplies} 1560 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 1900 0 0 {name=MHOn W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2020 1870 0 0 {name=l173 lab=hold}
-C {lab_pin.sym} 1980 1900 0 0 {name=l174 lab=sense_b}
-C {lab_pin.sym} 2020 1930 0 0 {name=l175 lab=vss}
-C {lab_pin.sym} 2020 1900 0 0 {name=l176 lab=vss}
-T {MHOn: 1 um, holds MHh and MHl off while vdd is up} 1960 1950 0 0 0.2 0.2 {}
+T {MR: 0.42/20 with its gate at vdd, under 0.25 uA once vdd is up and 1.6 uA at most while vdd passes the trip} 360 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1900 0 0 {name=CH model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1870 0 0 {name=l161 lab=hold}
+C {lab_pin.sym} 800 1930 0 0 {name=l162 lab=vdrv}
+T {CH: MIM 6 x 6 um, lifts hold with a fast vdrv ramp, which MR is too weak to follow below about 1.4 V} 760 1950 0 0 0.2 0.2 {}
