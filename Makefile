@@ -8,17 +8,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COIL := spiral -turns 2 -outer 2000 -width 100 -space 50 -thick 20 -freq 50e6
 export TMPDIR := /tmp
 
-.PHONY: all views netlist coil synth typical test unit signoff pending steady clean
+.PHONY: all views netlist coil synth layout typical test unit signoff pending steady clean
 
 all: views typical
 
-views: netlist coil synth
+views: netlist coil synth layout
 
 netlist: $(NETLISTS)
 
 coil: $(BUILD)/coil/coil.spice
 
 synth: $(BUILD)/synth/sequencer.spice
+
+layout: $(BUILD)/layout/level_shifter.gds
 
 # Netlist one leaf. HOME needs an .xschem folder, or parallel runs can fail.
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
@@ -42,6 +44,14 @@ $(BUILD)/synth/sequencer.spice: rtl/sequencer.sv synth/synth.tcl
 	@mkdir -p $(@D)
 	@echo "synthesise sequencer"
 	yosys -q -c synth/synth.tcl
+
+# Drawn core, written by Magic from the layout script
+$(BUILD)/layout/level_shifter.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	@echo "layout level_shifter"
+	@magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl $@ \
+	  >$(@D)/core.log 2>&1 </dev/null || { cat $(@D)/core.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; cat $(@D)/core.log; exit 1; }
 
 # Simulate the macro at the typical corner
 typical: views

@@ -24,24 +24,24 @@ C {lab_pin.sym} -20 300 0 0 {name=l2 lab=pwm}
 C {lab_pin.sym} 20 330 0 0 {name=l3 lab=pwm_b}
 C {lab_pin.sym} 20 300 0 0 {name=l4 lab=vdd}
 T {MP1a: 8 um, turns MIhn and MIlp off early in a falling request} -40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN1a W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN1a W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l5 lab=pwm_b}
 C {lab_pin.sym} 380 300 0 0 {name=l6 lab=pwm}
 C {lab_pin.sym} 420 330 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l8 lab=vss}
-T {MN1a: 4 um, the one stage that the rising request has more} 360 350 0 0 0.2 0.2 {}
+T {MN1a: 8 um, the one stage that the rising request has more, against about 30 fF of wire on pwm_b in the drawn core} 360 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP1b W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=l10 lab=run}
 C {lab_pin.sym} 820 330 0 0 {name=l11 lab=run_b}
 C {lab_pin.sym} 820 300 0 0 {name=l12 lab=vdd}
 T {MP1b: 1 um, run is static while running} 760 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN1b W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN1b W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l13 lab=run_b}
 C {lab_pin.sym} 1180 300 0 0 {name=l14 lab=run}
 C {lab_pin.sym} 1220 330 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l16 lab=vss}
-T {MN1b: 0.5 um, as MP1b} 1160 350 0 0 0.2 0.2 {}
+T {MN1b: 1 um, as MP1b} 1160 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MP2a W=16 L=0.15 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1580 300 0 0 {name=l18 lab=run_b}
