@@ -21,6 +21,7 @@ Clp ls_p 0 {CLOAD}
 Cln ls_n 0 {CLOAD}
 
 .control
+set num_threads=1
 tran 2p 52n
 let vh = 0.5*v(vdrv)[0]
 let vl = 0.5*v(vdd)[0]
