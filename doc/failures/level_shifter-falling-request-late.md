@@ -6,9 +6,14 @@ The falling request now comes from a NAND or NOR driven by pwm itself, and the r
 
 The late falling request had also lengthened every sw pulse by 0.1 to 0.2 ns. With the dead-time generator as it stands on this branch, the duty bench (schematic) moved as follows once the two edges were matched, so the duty rows must be rerun with the pulse-width correction in place.
 
-| Corner, duty | Duty error before | Duty error after | sw crossings per period |
+| Corner, duty | Duty error before | Duty error after | sw crossings per period, before and after |
 |---|---|---|---|
-| typical, 10% | 0.36% | 0.87% | 2, now 4 |
-| typical, 90% | 1.26% | 0.84% | 2 |
-| slow_hot, 10% | 0.97% | 1.61% | 2 |
-| slow_hot, 90% | 2.37% | 1.77% | 2 |
+| typical, 10% | 0.36% | 0.87% | 2, 4 |
+| slow_cold, 10% | 0.36% | 1.33% | 4, 2 |
+| slow_hot, 10% | 0.97% | 1.61% | 2, 2 |
+| fast_cold, 10% | 0.47% | 0.07% | 2, 2 |
+| fast_hot, 10% | 0.52% | 0.11% | 2, 2 |
+| typical, 50%, vin 3.6 V | 1.41% | 0.95% | 2, 2 |
+| slow_cold, 50%, vin 3.6 V | 1.51% | 0.96% | 2, 2 |
+| typical, 90% | 1.26% | 0.84% | 2, 2 |
+| slow_hot, 90% | 2.37% | 1.77% | 2, 2 |
