@@ -223,9 +223,15 @@ if meas_failures = 0
   end
 end
 
-* Delays, pwm edge to the next sw edge of the same sense
+* Delays, pwm edge to the settled sw edge of the same sense
+* The settled edge is the crossing, within one period after the pwm edge,
+* that starts the longest stay on the new side. A ring-back dip through 50%
+* stays there far shorter, and at 10% duty one can fall between the pwm fall
+* and its own sw edge. With no crossing in that period, the first one after
+* it is taken, so that a missing edge reads as a long delay.
 if meas_failures = 0
   let meas_delay = vector(2)
+  let meas_finish = meas_time[meas_last]
   foreach meas_word 1 0
     let meas_sense = $meas_word
     let meas_delay[meas_sense] = -1
@@ -234,11 +240,22 @@ if meas_failures = 0
       let meas_at = meas_times_pwm[meas_crossing]
       if meas_at >= meas_tstart and meas_at < meas_tstop and meas_rising_pwm[meas_crossing] = meas_sense
         let meas_found = -1
+        let meas_longest = 0
         let meas_other = 0
         while meas_other < meas_count_sw
-          if meas_times_sw[meas_other] > meas_at and meas_rising_sw[meas_other] = meas_sense
-            let meas_found = meas_times_sw[meas_other] - meas_at
-            break
+          let meas_edge = meas_times_sw[meas_other]
+          if meas_found < 0 and meas_edge > meas_at and meas_rising_sw[meas_other] = meas_sense
+            let meas_found = meas_edge - meas_at
+          end
+          if meas_edge > meas_at and meas_edge < meas_at + meas_period and meas_rising_sw[meas_other] = meas_sense
+            let meas_stay = meas_finish - meas_edge
+            if meas_other < meas_count_sw - 1
+              let meas_stay = meas_times_sw[meas_other + 1] - meas_edge
+            end
+            if meas_stay > meas_longest
+              let meas_longest = meas_stay
+              let meas_found = meas_edge - meas_at
+            end
           end
           let meas_other = meas_other + 1
         end

@@ -1,5 +1,6 @@
 * measure.inc test: crossings_tie_second
 * one crossing, then three, both 1 from 2
+* Written by tests/cases/make_cases.tcl
 
 .param tstart=20n tstop=60n period=20n vin=3.3 vdd=1.8
 

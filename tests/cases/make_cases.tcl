@@ -104,7 +104,8 @@ proc write_case {name about periods args} {
         set periods [list [lindex $periods 0] [lindex $periods 0] [lindex $periods 1] [lindex $periods 1]]
     }
 
-    set lines [list "* measure.inc test: $name" "* $about" "" [dict get $options -params] ""]
+    set lines [list "* measure.inc test: $name" "* $about" \
+        "* Written by tests/cases/make_cases.tcl" "" [dict get $options -params] ""]
     lappend lines "* Node voltages"
     foreach signal {pwm sw gh gl} {
         if {$signal in [dict get $options -omit]} continue
@@ -151,6 +152,22 @@ set ringing [vary $nominal sw {3.5 4.3 4.6 14.0}]
 write_case ringing "sw rings back below vin/2 in both periods" [list $ringing $ringing]
 write_case ringing_first "sw rings back in the first period only" [list $ringing $nominal]
 write_case ringing_second "sw rings back in the second period only" [list $nominal $ringing]
+
+set ringing_fall [vary $nominal sw {3.5 14.0 14.3 14.6}]
+write_case ringing_fall "sw rings back above vin/2 after it falls" [list $ringing_fall $ringing_fall]
+
+# At 10% duty sw rises after pwm has fallen and dips back through vin/2 at
+# once, so the pwm fall is followed first by the dip and only then by the
+# settled fall, 2.1 ns after it.
+set ring_back {
+    pwm {2.0 4.0}
+    sw {4.3 4.48 4.75 6.1}
+    gl {3.9 6.4}
+    gh {4.2 5.7}
+    coil {-0.03 0.25}
+}
+write_case ring_back "10% duty, a ring-back dip after the sw rise, before the pwm fall's own edge" \
+    [list $ring_back $ring_back]
 
 set three [vary $nominal sw {3.5 4.3 4.6}]
 set one [vary $nominal sw {14.0}]

@@ -1,5 +1,6 @@
 * measure.inc test: missing_period
 * no period parameter
+* Written by tests/cases/make_cases.tcl
 
 .param tstart=20n tstop=60n vin=3.3 vdd=1.8
 

@@ -1,5 +1,6 @@
 * measure.inc test: nominal
 * 50% pwm, sw 1.5 ns late rising and 2.0 ns late falling
+* Written by tests/cases/make_cases.tcl
 
 .param tstart=20n tstop=60n period=20n vin=3.3 vdd=1.8
 

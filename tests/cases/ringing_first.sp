@@ -1,5 +1,6 @@
 * measure.inc test: ringing_first
 * sw rings back in the first period only
+* Written by tests/cases/make_cases.tcl
 
 .param tstart=20n tstop=60n period=20n vin=3.3 vdd=1.8
 

@@ -1,5 +1,6 @@
 * measure.inc test: short_pulse
 * sw 1.0 ns short in the first period, 0.9 ns long in the second
+* Written by tests/cases/make_cases.tcl
 
 .param tstart=20n tstop=60n period=20n vin=3.3 vdd=1.8
 

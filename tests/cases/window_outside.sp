@@ -1,5 +1,6 @@
 * measure.inc test: window_outside
 * tstop after the end of the run
+* Written by tests/cases/make_cases.tcl
 
 .param tstart=40n tstop=100n period=20n vin=3.3 vdd=1.8
 
