@@ -192,9 +192,10 @@ if meas_failures = 0
   echo "measure: crossings found"
 end
 
-* Duty error and crossings
+* Duty error, its sign, and crossings
 if meas_failures = 0
   let meas_worst = 0
+  let meas_signed = 0
   let meas_crossings = -1
   let meas_window = 0
   while meas_window < meas_periods
@@ -203,9 +204,10 @@ if meas_failures = 0
       let meas_worst = -1
       break
     end
-    let meas_error = abs(meas_duty_sw[meas_window] - meas_duty_pwm[meas_window]) * 100
-    if meas_error > meas_worst
-      let meas_worst = meas_error
+    let meas_error = (meas_duty_sw[meas_window] - meas_duty_pwm[meas_window]) * 100
+    if abs(meas_error) > meas_worst
+      let meas_worst = abs(meas_error)
+      let meas_signed = meas_error
     end
     let meas_distance = abs(meas_edges_sw[meas_window] - 2)
     if meas_window = 0 or meas_distance > abs(meas_crossings - 2) or (meas_distance = abs(meas_crossings - 2) and meas_edges_sw[meas_window] > meas_crossings)
@@ -217,8 +219,10 @@ if meas_failures = 0
     let meas_failures = meas_failures + 1
   else
     let duty_error_pct = meas_worst
+    let duty_error_signed_pct = meas_signed
     let crossings = meas_crossings
     print duty_error_pct
+    print duty_error_signed_pct
     print crossings
   end
 end

@@ -64,25 +64,26 @@ proc figure {name figure expected tolerance} {
 
 # Known figures of each case, with the tolerance of each figure
 set tolerance {
-    duty_error_pct 0.01 crossings 0 delay_rise_ns 0.002 delay_fall_ns 0.002
+    duty_error_pct 0.01 duty_error_signed_pct 0.01 crossings 0
+    delay_rise_ns 0.002 delay_fall_ns 0.002
     dead_time_rise_ns 0.002 dead_time_fall_ns 0.002 valley_ma 0.01
     drive_current_ma 0.01 peak_a 0.0001
 }
 set known {
     nominal {
-        duty_error_pct 2.5 crossings 2
+        duty_error_pct 2.5 duty_error_signed_pct 2.5 crossings 2
         delay_rise_ns 1.5 delay_fall_ns 2.0
         dead_time_rise_ns 0.3 dead_time_fall_ns 0.5 valley_ma -70
         drive_current_ma 6.0 peak_a 0.6
     }
     worst_first {
-        duty_error_pct 4.5 crossings 2
+        duty_error_pct 4.5 duty_error_signed_pct 4.5 crossings 2
         delay_rise_ns 1.5 delay_fall_ns 2.4
         dead_time_rise_ns 0.25 dead_time_fall_ns 1.4 valley_ma -30
         drive_current_ma 6.0 peak_a 0.7
     }
     worst_second {
-        duty_error_pct 4.5 crossings 2
+        duty_error_pct 4.5 duty_error_signed_pct 4.5 crossings 2
         delay_rise_ns 1.5 delay_fall_ns 2.4
         dead_time_rise_ns 0.25 dead_time_fall_ns 1.4 valley_ma -30
         drive_current_ma 6.0 peak_a 0.7
@@ -93,20 +94,22 @@ set known {
     ringing_first {duty_error_pct 2.5 crossings 4}
     ringing_second {duty_error_pct 2.5 crossings 4}
     ringing_fall {
-        duty_error_pct 4.0 crossings 4
+        duty_error_pct 4.0 duty_error_signed_pct 4.0 crossings 4
         delay_rise_ns 1.5 delay_fall_ns 2.6
     }
     ring_back {
-        duty_error_pct 2.35 crossings 4
+        duty_error_pct 2.35 duty_error_signed_pct -2.35 crossings 4
         delay_rise_ns 2.75 delay_fall_ns 2.1
     }
     crossings_tie {crossings 3}
     crossings_tie_second {crossings 3}
     short_pulse {
-        duty_error_pct 5.0
+        duty_error_pct 5.0 duty_error_signed_pct -5.0
         delay_rise_ns 2.0 delay_fall_ns 2.4 valley_ma -70
         drive_current_ma 9.0 peak_a 0.9
     }
+    signed_negative_second {duty_error_pct 3.5 duty_error_signed_pct -3.5}
+    signed_positive_second {duty_error_pct 3.0 duty_error_signed_pct 3.0}
     overlap {dead_time_rise_ns -0.2 dead_time_fall_ns 0.5}
 }
 

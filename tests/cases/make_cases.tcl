@@ -181,6 +181,15 @@ set long [vary $nominal sw {3.5 14.4}]
 write_case short_pulse "sw 1.0 ns short in the first period, 0.9 ns long in the second" \
     [list $short $long] -drive 0.008 -logic 0.001
 
+set plus_one [vary $nominal sw {3.5 13.7}]
+set minus_one [vary $nominal sw {3.7 13.5}]
+set plus_three [vary $nominal sw {3.4 14.0}]
+set minus_three [vary $nominal sw {4.2 13.5}]
+write_case signed_negative_second "sw 1.0% long in the first period, 3.5% short in the second" \
+    [list $plus_one $minus_three]
+write_case signed_positive_second "sw 1.0% short in the first period, 3.0% long in the second" \
+    [list $minus_one $plus_three]
+
 set overlap [vary $nominal gh {2.6 12.5}]
 write_case overlap "gh falls 0.2 ns before gl" [list $overlap $overlap]
 
