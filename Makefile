@@ -29,11 +29,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat $@.log; exit 1; }
 
 # Coil model that every duty bench includes
-$(BUILD)/coil/coil.spice: coil/spiral.tcl
+$(BUILD)/coil/coil.spice: coil/spiral.tcl Makefile
 	@mkdir -p $(@D)
 	@echo "coil model"
 	tclsh coil/spiral.tcl $(COIL) >$@.model
-	awk '{ print } /^Rseries/ { rs = $$4 } END { if (rs == "") exit 1; print ".param coil_rs=" rs }' $@.model >$@.tmp
+	awk '{ print } /^Lseries/ { l = $$4 } /^Rseries/ { rs = $$4 } END { if (l == "" || rs == "") exit 1; print ".param coil_l=" l; print ".param coil_rs=" rs }' $@.model >$@.tmp
 	mv $@.tmp $@
 	@head -1 $@
 
@@ -50,9 +50,9 @@ typical: views
 	  signoff sim signoff/samdriv.toml $$bench --corner typical --samples 0 --out $(BUILD)/typical/$$bench || exit 1; \
 	done
 
-# Run the duty bench on to thirty clocks where the output settles slowest
+# Compare the duty bench's clocks 11 and 12 with a forty-clock run
 steady: views
-	signoff sim signoff/samdriv.toml steady --corner typical,slow_hot --samples 0 --at duty=0.1 --out $(BUILD)/steady
+	signoff sim signoff/samdriv.toml steady --corner typical,slow_hot --samples 0 --at duty=0.1,0.2,0.5,0.9 -j 2 --out $(BUILD)/steady
 
 test: views unit signoff pending
 

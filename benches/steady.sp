@@ -1,17 +1,18 @@
 Samdriv steady-state check of the duty bench
 
-* Run the duty bench on to thirty clocks, and compare clocks 28 and 29 with
+* Run the duty bench on to forty clocks, and compare clocks 38 and 39 with
 * the 11 and 12 that the duty bench measures.
-.param clocks=30
+.param clocks=40
 .include benches/duty.inc
 .csparam steady_period={period}
 .csparam steady_half={vin/2}
+.csparam steady_clocks={clocks}
 
 .control
 let t_span = 2*steady_period
 let t_early = 10*steady_period
 let t_early_end = t_early + t_span
-let t_late = 27*steady_period
+let t_late = (steady_clocks - 3)*steady_period
 let t_late_end = t_late + t_span
 
 * valley of the coil current in each window
