@@ -8,7 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COIL := spiral -turns 2 -outer 2000 -width 100 -space 50 -thick 20 -freq 50e6
 export TMPDIR := /tmp
 
-.PHONY: all views netlist coil synth typical test unit signoff pending steady clean
+LINEARITY_DUTIES := 0.1,0.11,0.12,0.13,0.15,0.2,0.3,0.5,0.7,0.8,0.9
+LINEARITY_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+
+.PHONY: all views netlist coil synth typical test unit signoff pending steady linearity clean
 
 all: views typical
 
@@ -54,11 +57,22 @@ typical: views
 steady: views
 	signoff sim signoff/samdriv.toml steady --corner typical,slow_hot --samples 0 --at duty=0.1,0.2,0.5,0.9 -j 2 --out $(BUILD)/steady
 
+# Average sw against duty at every corner, two corners at a time
+linearity: views
+	@mkdir -p $(BUILD)/linearity
+	@printf '%s\n' $(LINEARITY_CORNERS) | xargs -P 2 -I CORNER sh -c '\
+	  echo "linearity at CORNER"; \
+	  signoff sim signoff/samdriv.toml linearity --corner CORNER --samples 0 --at duty=$(LINEARITY_DUTIES) \
+	    -j 1 --out $(BUILD)/linearity/CORNER >$(BUILD)/linearity/CORNER.log 2>&1 \
+	  || { echo "linearity at CORNER failed, see $(BUILD)/linearity/CORNER.log"; exit 255; }'
+	tclsh benches/linearity.tcl $(LINEARITY_DUTIES) linearity $(LINEARITY_CORNERS:%=$(BUILD)/linearity/%.log)
+
 test: views unit signoff pending
 
 unit: views
 	tclsh tests/coil.test
 	tclsh tests/measure.test
+	tclsh tests/linearity.test
 
 signoff: views
 	@for config in $(CONFIGS); do \
