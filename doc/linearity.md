@@ -1,0 +1,61 @@
+# Averaged output against duty
+
+The control loop of the converter sees the average of sw over each period as a function of the pwm duty.
+The specification holds the nonlinearity of that transfer to 1% of vin from 10% to 90% duty, judged on the real-number model, whose transfer must agree with the record below.
+The sweep is too long for CI, so it is a make target and its results are kept here.
+
+## Running the sweep
+
+```
+make linearity
+```
+
+This runs benches/linearity.sp through `signoff sim` at 10, 11, 12, 13, 15, 20, 30, 50, 70, 80 and 90% duty at typical, slow_cold, slow_hot, fast_cold and fast_hot.
+Two corners run at a time, one ngspice each, and each corner keeps its runs in build/linearity/CORNER and the output of `signoff sim` in build/linearity/CORNER.log.
+The deck runs the duty bench's start (benches/duty.inc) on to forty clocks and prints the average of sw over each of the last four.
+benches/linearity.tcl then reads those lines, averages the four clocks, and prints the table and two figures for each corner.
+A run whose four clock averages spread by more than 0.05% of vin is refused as not steady, and a missing or unreadable run stops the report with an error.
+The whole sweep takes about 16 minutes.
+
+| Figure | Definition |
+|---|---|
+| endpoint_nonlinearity_pct | largest deviation of the averaged sw from the straight line through its 10% and 90% values, in % of vin |
+| best_fit_nonlinearity_pct | largest deviation of the averaged sw from its least-squares line over all eleven duties, in % of vin |
+
+Each figure is printed with its signed deviation and the duty where it occurs.
+
+## Results of the first circuit
+
+The figures below come from one run of `make linearity` on the schematic of the first circuit, before the pulse-width correction of the dead-time generator.
+The averaged sw is given in % of the corner's vin.
+
+| Duty | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 10% | 7.680 | 7.128 | 5.504 | 8.634 | 7.929 |
+| 11% | 8.974 | 8.642 | 7.221 | 9.800 | 9.132 |
+| 12% | 10.228 | 10.093 | 8.713 | 10.945 | 10.309 |
+| 13% | 11.413 | 11.404 | 10.092 | 12.063 | 11.443 |
+| 15% | 13.638 | 13.706 | 12.481 | 14.209 | 13.632 |
+| 20% | 18.848 | 18.942 | 17.797 | 19.368 | 18.829 |
+| 30% | 28.995 | 29.074 | 28.044 | 29.497 | 29.017 |
+| 50% | 49.076 | 49.133 | 48.340 | 49.517 | 49.197 |
+| 70% | 69.242 | 69.313 | 68.607 | 69.667 | 69.358 |
+| 80% | 79.312 | 79.420 | 78.687 | 79.686 | 79.386 |
+| 90% | 88.742 | 88.573 | 88.909 | 89.314 | 88.919 |
+
+| Corner | vin | Endpoint | Where | Best fit | Where |
+|---|---|---|---|---|---|
+| typical | 3.3 V | 1.049% (+) | 30% | 0.650% (-) | 10% |
+| slow_cold | 3.0 V | 1.634% (+) | 20% | 1.075% (-) | 10% |
+| slow_hot | 3.0 V | 1.867% (+) | 20% | 1.279% (-) | 10% |
+| fast_cold | 3.6 V | 0.693% (+) | 30% | 0.393% (-) | 10% |
+| fast_hot | 3.6 V | 0.840% (+) | 30% | 0.499% (-) | 90% |
+
+The endpoint figure misses the 1% limit at typical, slow_cold and slow_hot, and the worst is 1.87% at slow_hot and 20% duty.
+The review of the first circuit found 1.83% at slow_hot and 1.02% at typical from forty-clock runs, and this record agrees with both within 0.04% of vin.
+The bow comes from the low duties.
+At the slow corners the averaged sw at 10% lies 1.1 to 1.3% of vin below the best-fit line, because the weak current reversal leaves the node short of vin when the high side turns on (design review, S1).
+Every point from 11% to 80% then lies above the endpoint line.
+
+Note that signoff sim prints each clock average to five significant digits (0.1 mV at most), far below these figures.
+The four clock averages of a run spread by 0.0043% of vin at most (slow_hot, 10%), where the output still settles by about 0.04 mV a clock.
