@@ -8,7 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COIL := spiral -turns 2 -outer 2000 -width 100 -space 50 -thick 20 -freq 50e6
 export TMPDIR := /tmp
 
-.PHONY: all views netlist coil synth layout typical test unit signoff pending steady crossings clean
+LINEARITY_DUTIES := 0.1,0.11,0.12,0.13,0.15,0.2,0.3,0.5,0.7,0.8,0.9
+LINEARITY_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+
+.PHONY: all views netlist coil synth layout typical test unit signoff pending steady linearity crossings clean
 
 all: views typical
 
@@ -31,11 +34,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat $@.log; exit 1; }
 
 # Coil model that every duty bench includes
-$(BUILD)/coil/coil.spice: coil/spiral.tcl
+$(BUILD)/coil/coil.spice: coil/spiral.tcl Makefile
 	@mkdir -p $(@D)
 	@echo "coil model"
 	tclsh coil/spiral.tcl $(COIL) >$@.model
-	awk '{ print } /^Rseries/ { rs = $$4 } END { if (rs == "") exit 1; print ".param coil_rs=" rs }' $@.model >$@.tmp
+	awk '{ print } /^Lseries/ { l = $$4 } /^Rseries/ { rs = $$4 } END { if (l == "" || rs == "") exit 1; print ".param coil_l=" l; print ".param coil_rs=" rs }' $@.model >$@.tmp
 	mv $@.tmp $@
 	@head -1 $@
 
@@ -60,9 +63,19 @@ typical: views
 	  signoff sim signoff/samdriv.toml $$bench --corner typical --samples 0 --out $(BUILD)/typical/$$bench || exit 1; \
 	done
 
-# Run the duty bench on to thirty clocks where the output settles slowest
+# Compare the duty bench's clocks 11 and 12 with a forty-clock run
 steady: views
-	signoff sim signoff/samdriv.toml steady --corner typical,slow_hot --samples 0 --at duty=0.1 --out $(BUILD)/steady
+	signoff sim signoff/samdriv.toml steady --corner typical,slow_hot --samples 0 --at duty=0.1,0.2,0.5,0.9 -j 2 --out $(BUILD)/steady
+
+# Average sw against duty at every corner, two corners at a time
+linearity: views
+	@mkdir -p $(BUILD)/linearity
+	@printf '%s\n' $(LINEARITY_CORNERS) | xargs -P 2 -I CORNER sh -c '\
+	  echo "linearity at CORNER"; \
+	  signoff sim signoff/samdriv.toml linearity --corner CORNER --samples 0 --at duty=$(LINEARITY_DUTIES) \
+	    -j 1 --out $(BUILD)/linearity/CORNER >$(BUILD)/linearity/CORNER.log 2>&1 \
+	  || { echo "linearity at CORNER failed, see $(BUILD)/linearity/CORNER.log"; exit 255; }'
+	tclsh benches/linearity.tcl $(LINEARITY_DUTIES) linearity $(LINEARITY_CORNERS:%=$(BUILD)/linearity/%.log)
 
 # Run each block's bench, and the duty bench, at the crossings of the ranges
 CROSSINGS := ss_cold_lowvdd_highvin ss_cold_highvdd_lowvin ff_hot_lowvdd_lowvin ss_rc_low ff_rc_high
@@ -84,6 +97,7 @@ test: views unit signoff pending
 unit: views
 	tclsh tests/coil.test
 	tclsh tests/measure.test
+	tclsh tests/linearity.test
 
 signoff: views
 	@for config in $(CONFIGS); do \

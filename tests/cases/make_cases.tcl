@@ -104,7 +104,8 @@ proc write_case {name about periods args} {
         set periods [list [lindex $periods 0] [lindex $periods 0] [lindex $periods 1] [lindex $periods 1]]
     }
 
-    set lines [list "* measure.inc test: $name" "* $about" "" [dict get $options -params] ""]
+    set lines [list "* measure.inc test: $name" "* $about" \
+        "* Written by tests/cases/make_cases.tcl" "" [dict get $options -params] ""]
     lappend lines "* Node voltages"
     foreach signal {pwm sw gh gl} {
         if {$signal in [dict get $options -omit]} continue
@@ -152,6 +153,22 @@ write_case ringing "sw rings back below vin/2 in both periods" [list $ringing $r
 write_case ringing_first "sw rings back in the first period only" [list $ringing $nominal]
 write_case ringing_second "sw rings back in the second period only" [list $nominal $ringing]
 
+set ringing_fall [vary $nominal sw {3.5 14.0 14.3 14.6}]
+write_case ringing_fall "sw rings back above vin/2 after it falls" [list $ringing_fall $ringing_fall]
+
+# At 10% duty sw rises after pwm has fallen and dips back through vin/2 at
+# once, so the pwm fall is followed first by the dip and only then by the
+# settled fall, 2.1 ns after it.
+set ring_back {
+    pwm {2.0 4.0}
+    sw {4.3 4.48 4.75 6.1}
+    gl {3.9 6.4}
+    gh {4.2 5.7}
+    coil {-0.03 0.25}
+}
+write_case ring_back "10% duty, a ring-back dip after the sw rise, before the pwm fall's own edge" \
+    [list $ring_back $ring_back]
+
 set three [vary $nominal sw {3.5 4.3 4.6}]
 set one [vary $nominal sw {14.0}]
 write_case crossings_tie "three crossings, then one, both 1 from 2" \
@@ -163,6 +180,15 @@ set short [vary $nominal sw {4.0 13.0} coil {-0.9 0.6}]
 set long [vary $nominal sw {3.5 14.4}]
 write_case short_pulse "sw 1.0 ns short in the first period, 0.9 ns long in the second" \
     [list $short $long] -drive 0.008 -logic 0.001
+
+set plus_one [vary $nominal sw {3.5 13.7}]
+set minus_one [vary $nominal sw {3.7 13.5}]
+set plus_three [vary $nominal sw {3.4 14.0}]
+set minus_three [vary $nominal sw {4.2 13.5}]
+write_case signed_negative_second "sw 1.0% long in the first period, 3.5% short in the second" \
+    [list $plus_one $minus_three]
+write_case signed_positive_second "sw 1.0% short in the first period, 3.0% long in the second" \
+    [list $minus_one $plus_three]
 
 set overlap [vary $nominal gh {2.6 12.5}]
 write_case overlap "gh falls 0.2 ns before gl" [list $overlap $overlap]
