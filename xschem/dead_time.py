@@ -5,138 +5,360 @@ import sys
 
 from sheet import Sheet, fmt
 
-
 # Delay element. res_high_po is 325 ohm/sq, so 0.35 x 1 um is about 1 kohm
 # with its contacts, into a MIM of about 25 fF with the inverter's gate. The
 # R C adds a few tens of picoseconds. The delay starts at the other side's
 # turn-off, and the gates after it set most of the dead time. A longer R
 # raised the slow corners more than the fast ones, because the res and cap
 # corners move with the process corners.
-RES_W = 0.35
-RES_L = {"h": 1.0, "l": 1.0}
+RES_W, RES_L = 0.35, 1.0
 CAP_W, CAP_L = 3.2, 3.2
 
+# Correction timer. The share k is CHARGE_UNITS / DISCHARGE_UNITS, a ratio
+# of unit mirrors matched to the bias's own diodes.
+CHARGE_UNITS = 3
+DISCHARGE_UNITS = 5
+TIMER_W, TIMER_L = 5, 5
+SENSE_W, SENSE_L = 4.5, 4.5
+DIVIDER_W, DIVIDER_L = 3, 3
 
-def place(sh, x, y, step, devices):
-    for kind, name, d, g, s, w, l, why in devices:
-        sh.fet(x, y, kind, name, d, g, s, w, l, why)
-        x += step
+ROW = 140
+COLUMN = 220
+GAP = 120
+
+
+def height(node):
+    if len(node) == 2 and node[0] == "s":
+        return sum(height(child) for child in node[1])
+    if len(node) == 2:
+        return max(height(child) for child in node[1]) + 40
+    return ROW
+
+
+def width(node):
+    if len(node) == 2 and node[0] == "s":
+        return max(width(child) for child in node[1])
+    if len(node) == 2:
+        return sum(width(child) for child in node[1])
+    return COLUMN
+
+
+class Drawing:
+    """Places transistor networks wired between their terminals."""
+
+    def __init__(self, sh, prefix, legend_x, legend_y):
+        self.sh = sh
+        self.prefix = prefix
+        self.nodes = 0
+        self.legend_x = legend_x
+        self.legend_y = legend_y
+
+    def note_at(self, x, y):
+        self.legend_y += 22
+        return (self.legend_x - x, self.legend_y - y)
+
+    def node(self):
+        self.nodes += 1
+        return "%s_m%d" % (self.prefix, self.nodes)
+
+    def draw(self, node, x, y, upper, lower):
+        sh = self.sh
+        if len(node) == 2 and node[0] == "s":
+            children = node[1]
+            for i, child in enumerate(children):
+                below = lower if i == len(children) - 1 else self.node()
+                self.draw(child, x, y, upper, below)
+                y += height(child)
+                if i < len(children) - 1:
+                    sh.label(x + 20, y, below)
+                upper = below
+            return
+        if len(node) == 2:
+            children = node[1]
+            tall = height(node) - 40
+            sh.wire(x + 20, y, x + 20, y + 20, upper)
+            sh.wire(x + 20, y + 20 + tall, x + 20, y + 40 + tall, lower)
+            left = x
+            for i, child in enumerate(children):
+                self.draw(child, left, y + 20, upper, lower)
+                short = height(child)
+                if short < tall:
+                    sh.wire(left + 20, y + 20 + short, left + 20, y + 20 + tall, lower)
+                if i > 0:
+                    sh.wire(previous + 20, y + 20, left + 20, y + 20, upper)
+                    sh.wire(previous + 20, y + 20 + tall, left + 20, y + 20 + tall, lower)
+                previous = left
+                left += width(child)
+            return
+        kind, name, gate, w, l, why = node
+        drain, source = (lower, upper) if kind == "p" else (upper, lower)
+        sh.fet(x, y + 70, kind, name, drain, gate, source, w, l, why, wired=("top", "bottom"),
+               note=self.note_at(x, y + 70))
+        sh.wire(x + 20, y, x + 20, y + 40, upper)
+        sh.wire(x + 20, y + 100, x + 20, y + 140, lower)
+
+    def gate(self, x, y, up, down, out):
+        """A CMOS gate: pull-up from vdrv, output stub, pull-down to vss."""
+        sh = self.sh
+        sh.label(x + 20, y, "vdrv")
+        self.draw(up, x, y, "vdrv", out)
+        y += height(up)
+        sh.wire(x + 20, y, x + 20, y + 20, out)
+        sh.wire(x + 20, y + 20, x + 20, y + 40, out)
+        reach = max(width(up), width(down)) - 60
+        sh.wire(x + 20, y + 20, x + reach, y + 20, out)
+        sh.label(x + reach, y + 20, out)
+        self.draw(down, x, y + 40, out, "vss")
+        sh.label(x + 20, y + 40 + height(down), "vss")
+        return x + max(width(up), width(down)) + GAP
+
+    def inverter(self, x, y, name, inp, out, wp, wn, why_p, why_n, lp=0.5, ln=0.5):
+        return self.gate(x, y, ("p", "MP" + name, inp, wp, lp, why_p), ("n", "MN" + name, inp, wn, ln, why_n), out)
+
+    def passive(self, x, y, what, name, top, bottom, w, l, why):
+        note = self.note_at(x, y)
+        if what == "res":
+            self.sh.res(x, y, name, top, bottom, w, l, why)
+        else:
+            self.sh.mim(x, y, name, top, bottom, w, l, why)
+        # move the passive's note into the legend
+        last = self.sh.lines.pop()
+        self.sh.text(x + note[0], y + note[1], last.split("{", 1)[1].split("}", 1)[0])
+        return x + COLUMN + GAP
+
+
+def nand(name, a, b, wp, wn, why_p, why_n):
+    up = ("p", [("p", "MP%sa" % name, a, wp, 0.5, why_p), ("p", "MP%sb" % name, b, wp, 0.5, why_p)])
+    down = ("s", [("n", "MN%sa" % name, a, wn, 0.5, why_n), ("n", "MN%sb" % name, b, wn, 0.5, why_n)])
+    return up, down
+
+
+def nand3(name, a, b, c, wp, wn, why_p, why_n):
+    up = ("p", [("p", "MP%s%s" % (name, tag), net, wp, 0.5, why_p) for tag, net in zip("abc", (a, b, c))])
+    down = ("s", [("n", "MN%s%s" % (name, tag), net, wn, 0.5, why_n) for tag, net in zip("abc", (a, b, c))])
+    return up, down
+
+
+def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
+    """One side of the generator, request to output, on the band at y."""
+    n = lambda s: "%s_%s" % (p, s)
+    d = Drawing(sh, p, 0, y + 1000)
+    sh.text(0, y - 120, {"h": "High side: turn-off is gates only, then the correction's hold",
+                         "l": "Low side: turn-off is gates only"}[p], 0.4)
+    x = 0
+
+    # rail inverters
+    x = d.inverter(x, y, "%snb" % p, x_n, n("nb"), 8, 2,
+                   "8 um lifts X_nb fast on the falling X_n (turn-on edge)",
+                   "2 um: X_nb falls once X_n is past mid-rail, so that the side latch flips in time for a 2 ns pulse")
+    x = d.inverter(x, y, "%spb" % p, x_p, n("pb"), 2, 1, "X_pb only feeds the side latch", "as MNnb, for a lighter load")
+
+    # side latch, which records which rail acts next
+    why = "side latch, 2 um: flips within 0.2 ns of the rail"
+    up, down = nand("%sls" % p, n("pb"), n("sb"), 2, 2, why, why)
+    x = d.gate(x, y, up, down, n("s"))
+    up, down = nand("%slr" % p, n("nb"), n("s"), 2, 2, why, why)
+    x = d.gate(x, y, up, down, n("sb"))
+
+    # request: X_reqb = not (X_p or (X_sb and X_nb))
+    up = ("s", [("p", "MD%s" % p, x_p, 20, 0.5, "turn-off pull-up, the timing edge: 20 um"),
+                ("p", [("p", "ME%s" % p, n("sb"), 16, 0.5, "in parallel with MF under MD"),
+                       ("p", "MF%s" % p, n("nb"), 16, 0.5, "in parallel with ME under MD")])])
+    down = ("p", [("n", "MA%s" % p, x_p, 1.5, 0.5, "holds X_reqb low while on; no edge uses it"),
+                  ("s", [("n", "MB%s" % p, n("sb"), 8, 0.5, "turn-on pull-down, stacked: 8 um"),
+                         ("n", "MC%s" % p, n("nb"), 8, 0.5, "turn-on pull-down, stacked: 8 um")])])
+    x = d.gate(x, y, up, down, n("reqb"))
+
+    # Delay, started once the request is in and the other side's output has
+    # fallen. Its pull-up needs the bias, so no switch turns on without it.
+    up = ("s", [("p", "MST%s" % p, "vbp", 48, 0.5, "gate at vbp: off with the bias off; 48 um, small beside R"),
+                ("p", "MPen%s" % p, x_n, 48, 0.5, "series pull-up, small beside R"),
+                ("p", "MPoe%s" % p, other_on, 48, 0.5,
+                 "series pull-up next to X_en, as the other side's turn-off comes last")])
+    down = ("n", "MNen%s" % p, x_n, 1, 0.5, "resets the delay once X_n has risen")
+    x = d.gate(x, y, up, down, n("en"))
+    x = d.passive(x, y + 100, "res", "R%s" % p, n("en"), n("rc"), RES_W, RES_L,
+                  "res_high_po %s x %s um: the R of the delay" % (fmt(RES_W), fmt(RES_L)))
+    x = d.passive(x, y + 100, "mim", "C%s" % p, n("rc"), "vss", CAP_W, CAP_L,
+                  "MIM %s x %s um: the C of the delay" % (fmt(CAP_W), fmt(CAP_L)))
+    x = d.inverter(x, y, "%sdn" % p, n("rc"), n("donb"), 8, 12,
+                   "8 um: with MNdn the trip sits a little under vdrv/2", "12 um: drives MO2, the output's last edge")
+
+    # Output: X_on = nor(X_reqb, X_donb, other_on). On the high side the
+    # hold keeps hs_on high once it is on, by cutting the pull-downs and
+    # closing a keeper; the low side gets a matching series device that is
+    # always on, so both turn-off paths see the same stack.
+    series = ("s", [("p", "MO5%s" % p, other_on, 48, 0.5,
+                     "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
+                    ("p", "MO1%s" % p, n("reqb"), 48, 0.5, "series pull-up of three: 48 um each"),
+                    ("p", "MO2%s" % p, n("donb"), 48, 0.5, "next to the output, as the delay's edge comes last")])
+    pulls = ("p", [("n", "MO3%s" % p, n("reqb"), 16, 0.5, "turn-off pull-down, the timing edge: 16 um under MO7"),
+                   ("n", "MO4%s" % p, n("donb"), 2, 0.5, "holds X_on low while the delay runs")])
+    if hold:
+        up = ("p", [series, ("s", [("p", "MK1%s" % p, "t_holdb", 2, 0.5, "keeper, holds hs_on high while held"),
+                                   ("p", "MK2%s" % p, n("onb"), 2, 0.5, "keeper acts only once hs_on is high")])])
+        cut = ("n", "MO7%s" % p, "t_holdb", 16, 0.5, "cuts the pull-downs while held; 16 um as MO3")
+        pulls = ("p", [pulls[1][0], pulls[1][1]])
+    else:
+        up = series
+        cut = ("n", "MO7%s" % p, "vdrv", 16, 0.5, "always on: matches the high side's hold device in the stack")
+    down = [("s", [cut, pulls]), ("n", "MO6%s" % p, other_on, 2, 0.5, "holds X_on low while the other side is on")]
+    if hold:
+        down.append(("n", "MK3%s" % p, n("onb"), 0.42, 1, "weak keeper: holds a low hs_on low while held"))
+    down = ("p", down)
+    x = d.gate(x, y, up, down, own_on)
+    if hold:
+        x = d.inverter(x, y, "%son" % p, own_on, n("onb"), 1, 1, "keeper sense, minimum", "keeper sense, minimum")
     return x
 
 
-def side(sh, y0, p, x_p, x_n, oth_on, own_on, lead):
-    """One side at row y0. lead: this side's turn-off path has no extra pair."""
-    n = lambda s: "%s_%s" % (p, s)
+def timer(sh, y):
+    """Pulse-width correction of the high side, on the band at y."""
+    d = Drawing(sh, "t", 0, y + 1000)
+    sh.text(0, y - 120, "Correction timer: C_T charged from gl low to sw high, discharged once the high-side"
+            " request is off, hold released when C_T is back at the comparator's trip", 0.4)
     x = 0
-    step = 220
-    rails = [
-        ("p", "MP%snb" % p, n("nb"), x_n, "vdrv", 8, 0.5,
-         "8 um lifts X_nb fast on the falling X_n (turn-on edge)"),
-        ("n", "MN%snb" % p, n("nb"), x_n, "vss", 2, 0.5,
-         "2 um: X_nb falls once X_n is past mid-rail, so that the side latch flips in time for a 2 ns pulse"),
-        ("p", "MP%spb" % p, n("pb"), x_p, "vdrv", 2, 0.5, "X_pb only feeds the side latch"),
-        ("n", "MN%spb" % p, n("pb"), x_p, "vss", 1, 0.5, "as MNnb, for a lighter load"),
-    ]
-    x = place(sh, x, y0, step, rails)
-    # side latch: X_s = nand(X_pb, X_sb), X_sb = nand(X_nb, X_s); minimum
-    # devices, it only records which rail acts next
-    latch = [
-        ("p", "MP%slsa" % p, n("s"), n("pb"), "vdrv"),
-        ("p", "MP%slsb" % p, n("s"), n("sb"), "vdrv"),
-        ("n", "MN%slsa" % p, n("s"), n("pb"), n("lsm")),
-        ("n", "MN%slsb" % p, n("lsm"), n("sb"), "vss"),
-        ("p", "MP%slra" % p, n("sb"), n("nb"), "vdrv"),
-        ("p", "MP%slrb" % p, n("sb"), n("s"), "vdrv"),
-        ("n", "MN%slra" % p, n("sb"), n("nb"), n("lrm")),
-        ("n", "MN%slrb" % p, n("lrm"), n("s"), "vss"),
-    ]
-    for kind, name, d, g, s in latch:
-        sh.fet(x, y0, kind, name, d, g, s, 2, 0.5, "side latch, 2 um: flips within 0.2 ns of the rail")
-        x += step
-    y1 = y0 + 300
-    x = 0
-    # request: X_req = X_p or (X_sb and X_nb); X_reqb is its complement
-    req = [
-        ("n", "MA%s" % p, n("reqb"), x_p, "vss", 1.5, 0.5, "holds X_reqb low while on; no edge uses it"),
-        ("n", "MB%s" % p, n("reqb"), n("sb"), n("am"), 8, 0.5, "turn-on pull-down, stacked: 8 um"),
-        ("n", "MC%s" % p, n("am"), n("nb"), "vss", 8, 0.5, "turn-on pull-down, stacked: 8 um"),
-        ("p", "MD%s" % p, n("ap"), x_p, "vdrv", 20, 0.5, "turn-off pull-up, the timing edge: 20 um"),
-        ("p", "ME%s" % p, n("reqb"), n("sb"), n("ap"), 16, 0.5, "in parallel with MF under MD"),
-        ("p", "MF%s" % p, n("reqb"), n("nb"), n("ap"), 16, 0.5, "in parallel with ME under MD"),
-    ]
-    x = place(sh, x, y1, step, req)
-    if lead:
-        reqbd = n("reqb")
-    else:
-        # the high side's turn-off path is two inverters longer, so that the
-        # low side turns off about 0.2 ns sooner at typical
-        # the lag acts on the turn-off edge alone: weak MNx1 and MPx2
-        lag = [
-            ("p", "MP%sx1" % p, n("rq1"), n("reqb"), "vdrv", 4, 0.5, "4 um: the turn-on edge passes fast"),
-            ("n", "MN%sx1" % p, n("rq1"), n("reqb"), "vss", 1.0, 0.5, "1 um: slow on the turn-off edge, the high side's lag"),
-            ("p", "MP%sx2" % p, n("reqbd"), n("rq1"), "vdrv", 6, 0.5,
-             "6 um lifts MO1 and MO3 on the turn-off edge, with the lag"),
-            ("n", "MN%sx2" % p, n("reqbd"), n("rq1"), "vss", 6, 0.5, "6 um: the turn-on edge passes fast"),
-        ]
-        x = place(sh, x, y1, step, lag)
-        reqbd = n("reqbd")
-    y2 = y1 + 300
-    x = 0
-    # delay: X_en rises once X_n has fallen (the request) and oth_on has
-    # fallen (the other side's turn-off), through R into C. Starting the
-    # delay at the other side's turn-off takes that path's spread over
-    # corners out of the dead time. The pull-up only works with the bias on.
-    # X_n rises after a turn-off, which resets the delay well before the
-    # next request.
-    dly = [
-        ("p", "MST%s" % p, n("stm"), "vbp", "vdrv", 48, 0.5,
-         "gate at vbp: off with the bias off; 48 um, small beside R"),
-        ("p", "MPen%s" % p, n("enm"), x_n, n("stm"), 48, 0.5, "series pull-up, small beside R"),
-        ("p", "MPoe%s" % p, n("en"), oth_on, n("enm"), 48, 0.5,
-         "series pull-up next to X_en, as the other side's turn-off comes last"),
-        ("n", "MNen%s" % p, n("en"), x_n, "vss", 1, 0.5, "resets the delay once X_n has risen"),
-    ]
-    x = place(sh, x, y2, step, dly)
-    sh.res(x, y2, "R%s" % p, n("en"), n("rc"), RES_W, RES_L[p],
-           "res_high_po 0.35 x %s um: the R of the delay" % fmt(RES_L[p]))
-    x += step
-    sh.mim(x, y2, "C%s" % p, n("rc"), "vss", CAP_W, CAP_L,
-           "MIM %s x %s um: the C of the delay" % (fmt(CAP_W), fmt(CAP_L)))
-    x += step
-    inverter = [
-        ("p", "MP%sdn" % p, n("donb"), n("rc"), "vdrv", 8, 0.5, "8 um: with MNdn the trip sits a little under vdrv/2"),
-        ("n", "MN%sdn" % p, n("donb"), n("rc"), "vss", 12, 0.5, "12 um: drives MO2, the output's last edge"),
-    ]
-    x = place(sh, x, y2, step, inverter)
-    # output: X_on = nor(X_reqbd, X_donb, oth_on), the interlock at the end
-    out = [
-        ("p", "MO5%s" % p, n("om1"), oth_on, "vdrv", 48, 0.5,
-         "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
-        ("p", "MO1%s" % p, n("om2"), reqbd, n("om1"), 48, 0.5, "series pull-up of three: 48 um each"),
-        ("p", "MO2%s" % p, own_on, n("donb"), n("om2"), 48, 0.5,
-         "next to the output, as the delay's edge comes last"),
-        ("n", "MO3%s" % p, own_on, reqbd, "vss", 12, 0.5, "turn-off pull-down, the timing edge: 12 um"),
-        ("n", "MO4%s" % p, own_on, n("donb"), "vss", 2, 0.5, "holds X_on low while the delay runs"),
-        ("n", "MO6%s" % p, own_on, oth_on, "vss", 2, 0.5, "holds X_on low while the other side is on"),
-    ]
-    x = place(sh, x, y2, step, out)
+
+    # both channels off: both complement rails high, with run low or vdd absent
+    up, down = nand("live", "hs_n", "ls_n", 1, 2, "minimum, no timing edge", "minimum, no timing edge")
+    x = d.gate(x, y, up, down, "t_live")
+    x = d.inverter(x, y, "idle", "t_live", "t_idle", 1, 1, "minimum", "minimum")
+
+    # clear while the low side's request is on or both channels are off
+    up = ("s", [("p", "MPclra", "ls_on", 2, 0.5, "series pull-up, 2 um"),
+                ("p", "MPclrb", "t_idle", 2, 0.5, "series pull-up, 2 um")])
+    down = ("p", [("n", "MNclra", "ls_on", 1, 0.5, "clear from ls_on, which swings fully at every duty"),
+                  ("n", "MNclrb", "t_idle", 1, 0.5, "clear with both channels off, no bias needed")])
+    x = d.gate(x, y, up, down, "t_clearb")
+    x = d.inverter(x, y, "clr", "t_clearb", "t_clear", 2, 1, "drives the clear switches", "drives the clear switches")
+
+    # gl sense with a low trip, near the low side's threshold
+    x = d.inverter(x, y, "gls", "gl", "t_glb", 4, 8, "4 um lifts t_glb in under 0.1 ns once gl is low",
+                   "8 um against MPgls: trip near 0.9 V, where the low side stops conducting")
+
+    # Sense sw through a MIM divider of about 0.63, reset to zero while
+    # cleared, so that a plain inverter trips near 0.72 vin and no device
+    # sits at its trip with both channels off.
+    x = d.passive(x, y + 100, "mim", "CSW", "t_swx", "sw", SENSE_W, SENSE_L,
+                  "MIM %s x %s um, about 40 fF from sw, bottom plate on sw" % (fmt(SENSE_W), fmt(SENSE_L)))
+    x = d.passive(x, y + 100, "mim", "CSG", "t_swx", "vss", DIVIDER_W, DIVIDER_L,
+                  "MIM %s x %s um, with the inverter's gate it sets the 0.63 ratio" % (fmt(DIVIDER_W), fmt(DIVIDER_L)))
+    d.draw(("n", "MNswr", "t_clear", 1, 0.5, "resets the divider while sw is held low"), x, y, "t_swx", "vss")
+    sh.label(x + 20, y, "t_swx")
+    sh.label(x + 20, y + ROW, "vss")
+    x += COLUMN + GAP
+    x = d.inverter(x, y, "swb", "t_swx", "t_swb", 2, 1, "balanced with MNswb, trip near 0.45 vdrv", "minimum")
+    x = d.inverter(x, y, "swh", "t_swb", "t_swh", 4, 2, "4 um: sets the done latch", "2 um")
+
+    # done latch, set by sw high once gl is low, reset by the clear
+    up, down = nand("set", "t_swh", "t_glb", 4, 4, "4 um: the end of the charge", "4 um, stacked")
+    x = d.gate(x, y, up, down, "t_set")
+    up, down = nand("dnq", "t_set", "t_doneb", 4, 4, "done latch, 4 um: ends the charge", "done latch, 4 um")
+    x = d.gate(x, y, up, down, "t_done")
+    up, down = nand("dnr", "t_done", "t_clearb", 2, 4, "done latch, 2 um", "done latch, 4 um: ends the charge")
+    x = d.gate(x, y, up, down, "t_doneb")
+
+    # charge from gl low until done
+    up, down = nand3("chg", "t_glb", "t_doneb", "t_clearb", 4, 6, "4 um: ends the charge", "stacked three: 6 um")
+    x = d.gate(x, y, up, down, "t_chgb")
+    x = d.inverter(x, y, "chg", "t_chgb", "t_chg", 1, 1, "drives the steering switch", "drives the steering switch")
+
+    # Charge current: each unit copies the bias's W4 L2 diode at vbp and is
+    # its own device for its own mismatch. Between charges the current is
+    # steered away, so that t_ci does not rise to vdrv and kick C_T.
+    units = ("p", [("p", "MCU%d" % i, "vbp", 4, 2, "unit of I_C, W4 L2 as the bias's vbp diode")
+                   for i in range(CHARGE_UNITS)])
+    sh.label(x + 20, y, "vdrv")
+    d.draw(units, x, y, "vdrv", "t_ci")
+    below = y + height(units)
+    sh.label(x + 20, below, "t_ci")
+    d.draw(("p", "MCS", "t_chgb", 2, 0.5, "charge switch into C_T"), x, below, "t_ci", "t_ct")
+    sh.label(x + 20, below + ROW, "t_ct")
+    d.draw(("p", "MCD", "t_chg", 2, 0.5, "steers I_C to vss between charges"), x + COLUMN, below, "t_ci", "vss")
+    sh.label(x + COLUMN + 20, below, "t_ci")
+    sh.label(x + COLUMN + 20, below + ROW, "vss")
+    x += max(width(units), 2 * COLUMN) + GAP
+
+    # timing capacitor
+    x = d.passive(x, y + 100, "mim", "CT", "t_ct", "vss", TIMER_W, TIMER_L,
+                  "MIM %s x %s um, about 50 fF: swings under 0.6 V at the longest charge, fast_hot"
+                  % (fmt(TIMER_W), fmt(TIMER_L)))
+
+    # clear switch, shorting the comparator so that C_T sits at its trip
+    d.draw(("n", "MNct", "t_clear", 1, 0.5, "clear switch, minimum"), x, y, "t_ct", "t_cmp")
+    d.draw(("p", "MPct", "t_clearb", 1, 0.5, "clear switch, minimum"), x + COLUMN, y, "t_ct", "t_cmp")
+    for left in (x, x + COLUMN):
+        sh.label(left + 20, y, "t_ct")
+        sh.label(left + 20, y + ROW, "t_cmp")
+    x += 2 * COLUMN + GAP
+
+    # comparator, unstarved, off with both channels off
+    up = ("s", [("p", "MPcmh", "t_idle", 16, 0.5, "header, off with both channels off; 16 um beside MPcmp"),
+                ("p", "MPcmp", "t_ct", 8, 0.5, "unstarved, 8 um: the gm that sets its delay on a slow ramp")])
+    down = ("p", [("n", "MNcmp", "t_ct", 4, 0.5, "unstarved, 4 um: the gm that sets its delay on a slow ramp"),
+                  ("n", "MNcmo", "t_idle", 0.42, 0.5, "holds t_cmp and C_T low with both channels off, so "
+                   "that the first pulse after release is not held")])
+    x = d.gate(x, y, up, down, "t_cmp")
+
+    # release latch, set once the discharge has brought C_T below the trip
+    # (placed after the discharge gates, which it reads)
+    up = ("p", [("p", "MPrlsa", "t_cmp", 2, 0.5, "2 um, no timing edge"),
+                ("p", "MPrlsb", "t_dis", 2, 0.5, "2 um, no timing edge")])
+    down = ("s", [("n", "MNrlsa", "t_cmp", 6, 0.5, "6 um, next to the output: the release edge"),
+                  ("n", "MNrlsb", "t_dis", 6, 0.5, "6 um, on before the release")])
+    x = d.gate(x, y, up, down, "t_relset")
+    up, down = nand("rlq", "t_relset", "t_relb", 1, 1, "release latch, minimum", "release latch, minimum")
+    x = d.gate(x, y, up, down, "t_rel")
+    up, down = nand("rlr", "t_rel", "t_clearb", 1, 1, "release latch, minimum", "release latch, minimum")
+    x = d.gate(x, y, up, down, "t_relb")
+
+    # Discharge once done and the request is off, until released. The units
+    # match the bias's W2 L2 diode at vbn, and the current is steered to
+    # vdrv between discharges.
+    up, down = nand3("dis", "t_done", "h_reqb", "t_relb", 2, 6, "2 um", "stacked three, 6 um: starts the discharge")
+    x = d.gate(x, y, up, down, "t_disb")
+    x = d.inverter(x, y, "dis", "t_disb", "t_dis", 4, 2, "starts the discharge", "drives the discharge switch")
+    d.draw(("n", "MDS", "t_dis", 2, 0.5, "discharge switch out of C_T"), x, y, "t_ct", "t_di")
+    sh.label(x + 20, y, "t_ct")
+    d.draw(("n", "MDD", "t_disb", 2, 0.5, "steers I_D to vdrv between discharges"), x + COLUMN, y, "vdrv", "t_di")
+    sh.label(x + COLUMN + 20, y, "vdrv")
+    sh.label(x + COLUMN + 20, y + ROW, "t_di")
+    units = ("p", [("n", "MDU%d" % i, "vbn", 2, 2, "unit of I_D, W2 L2 as the bias's vbn diode")
+                   for i in range(DISCHARGE_UNITS)])
+    sh.label(x + 20, y + ROW, "t_di")
+    d.draw(units, x, y + ROW, "t_di", "vss")
+    sh.label(x + 20, y + ROW + height(units), "vss")
+    x += max(width(units), 2 * COLUMN) + GAP
+
+    # Hold from gl low until released. The release edge passes t_relset
+    # directly, and the latch keeps it released.
+    inputs = ("t_glb", "t_clearb", "t_relb", "t_relset")
+    up = ("p", [("p", "MPhld%s" % tag, net, 12 if net == "t_relset" else 2, 0.5,
+                 "12 um lifts MO7h, the release edge" if net == "t_relset" else "2 um, no timing edge")
+                for tag, net in zip("abcd", inputs)])
+    down = ("s", [("n", "MNhld%s" % tag, net, 6, 0.5, "stacked four: 6 um, the hold must close before the request "
+                   "goes off") for tag, net in zip("abcd", inputs)])
+    x = d.gate(x, y, up, down, "t_holdb")
+    return x
 
 
 def main():
     sh = Sheet()
     pins = [("ipin", "hs_p"), ("ipin", "hs_n"), ("ipin", "ls_p"), ("ipin", "ls_n"), ("ipin", "vbp"),
-            ("ipin", "vbn"), ("opin", "hs_on"), ("opin", "ls_on"), ("iopin", "vdrv"), ("iopin", "vss")]
-    sh.pins(-400, pins)
-    sh.text(-400, -260, "dead_time: typed out by xschem/dead_time.py, which carries the reasons;"
+            ("ipin", "vbn"), ("ipin", "sw"), ("ipin", "gl"), ("opin", "hs_on"), ("opin", "ls_on"),
+            ("iopin", "vdrv"), ("iopin", "vss")]
+    sh.pins(-600, pins)
+    sh.text(-600, -300, "dead_time: typed out by xschem/dead_time.py, which carries the reasons;"
             " edit that script, not this file.", 0.3)
-    sh.text(-400, -220, "Turn-off is gates only. Turn-on waits for the request and for the other side's output"
+    sh.text(-600, -260, "Turn-off is gates only. Turn-on waits for the request and for the other side's output"
             " to be low, then for R C (res_high_po into MIM) and the output gate.", 0.3)
-    sh.text(-400, -180, "The high side's turn-off path is two inverters longer, so the low side leads by"
-            " about 0.2 ns.", 0.3)
-    sh.mim(-400, 500, "CBP", "vbp", "vdrv", 5, 5,
+    sh.text(-600, -220, "The high side's turn-off is held by a share k = %d/%d of the time from gl low to sw high,"
+            " measured on C_T in the same cycle." % (CHARGE_UNITS, DISCHARGE_UNITS), 0.3)
+    sh.mim(-600, 700, "CBP", "vbp", "vdrv", 5, 5,
            "MIM 5 x 5 um, 60 fF: holds vbp against the MST gates' kicks. At 0.5 pF the bias took 150 ns to settle")
-    side(sh, 0, "h", "hs_p", "hs_n", "ls_on", "hs_on", lead=False)
-    side(sh, 1200, "l", "ls_p", "ls_n", "hs_on", "ls_on", lead=True)
+    side(sh, 0, "h", "hs_p", "hs_n", "ls_on", "hs_on", hold=True)
+    timer(sh, 2000)
+    side(sh, 4600, "l", "ls_p", "ls_n", "hs_on", "ls_on", hold=False)
     sh.write(sys.stdout)
 
 

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 160 {}
-T {@symname} -60 165 0 0 0.3 0.3 {}
+B 4 -80 -20 80 200 {}
+T {@symname} -60 205 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=hs_p dir=in}
 L 4 -100 0 -80 0 {}
@@ -34,9 +34,15 @@ T {hs_on} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=ls_on dir=out}
 L 4 80 20 100 20 {}
 T {ls_on} 75 14 0 1 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vdrv dir=inout}
+B 5 -102.5 117.5 -97.5 122.5 {name=sw dir=in}
 L 4 -100 120 -80 120 {}
-T {vdrv} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=vss dir=inout}
+T {sw} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=gl dir=in}
 L 4 -100 140 -80 140 {}
-T {vss} -75 134 0 0 0.2 0.2 {}
+T {gl} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=vdrv dir=inout}
+L 4 -100 160 -80 160 {}
+T {vdrv} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=vss dir=inout}
+L 4 -100 180 -80 180 {}
+T {vss} -75 174 0 0 0.2 0.2 {}
