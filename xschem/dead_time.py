@@ -17,6 +17,7 @@ CAP_W, CAP_L = 3.2, 3.2
 # Correction timer. The share k is CHARGE_UNITS / DISCHARGE_UNITS, a ratio
 # of unit mirrors matched to the bias's own diodes.
 CHARGE_UNITS = 3
+LAG_N = 1.0
 DISCHARGE_UNITS = 5
 TIMER_W, TIMER_L = 5, 5
 SENSE_W, SENSE_L = 4.5, 4.5
@@ -168,6 +169,16 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
                   ("s", [("n", "MB%s" % p, n("sb"), 8, 0.5, "turn-on pull-down, stacked: 8 um"),
                          ("n", "MC%s" % p, n("nb"), 8, 0.5, "turn-on pull-down, stacked: 8 um")])])
     x = d.gate(x, y, up, down, n("reqb"))
+    reqb = n("reqb")
+    if not hold:
+        # The low side's turn-off path is two inverters longer, weak on the
+        # turn-off edge alone. It offsets the fixed part of the high side's
+        # hold, so that the duty error stays centred.
+        x = d.inverter(x, y, "%sx1" % p, n("reqb"), n("rq1"), 4, LAG_N,
+                       "4 um: the turn-on edge passes fast", "%s um: slow on the turn-off edge, the lag" % fmt(LAG_N))
+        x = d.inverter(x, y, "%sx2" % p, n("rq1"), n("reqbd"), 6, 6, "6 um lifts MO1 and MO3 on the turn-off edge",
+                       "6 um: the turn-on edge passes fast")
+        reqb = n("reqbd")
 
     # Delay, started once the request is in and the other side's output has
     # fallen. Its pull-up needs the bias, so no switch turns on without it.
@@ -190,9 +201,9 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
     # always on, so both turn-off paths see the same stack.
     series = ("s", [("p", "MO5%s" % p, other_on, 48, 0.5,
                      "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
-                    ("p", "MO1%s" % p, n("reqb"), 48, 0.5, "series pull-up of three: 48 um each"),
+                    ("p", "MO1%s" % p, reqb, 48, 0.5, "series pull-up of three: 48 um each"),
                     ("p", "MO2%s" % p, n("donb"), 48, 0.5, "next to the output, as the delay's edge comes last")])
-    pulls = ("p", [("n", "MO3%s" % p, n("reqb"), 16, 0.5, "turn-off pull-down, the timing edge: 16 um under MO7"),
+    pulls = ("p", [("n", "MO3%s" % p, reqb, 16, 0.5, "turn-off pull-down, the timing edge: 16 um under MO7"),
                    ("n", "MO4%s" % p, n("donb"), 2, 0.5, "holds X_on low while the delay runs")])
     if hold:
         up = ("p", [series, ("s", [("p", "MK1%s" % p, "t_holdb", 2, 0.5, "keeper, holds hs_on high while held"),
@@ -258,8 +269,12 @@ def timer(sh, y):
     up, down = nand("dnr", "t_done", "t_clearb", 2, 4, "done latch, 2 um", "done latch, 4 um: ends the charge")
     x = d.gate(x, y, up, down, "t_doneb")
 
-    # charge from gl low until done
-    up, down = nand3("chg", "t_glb", "t_doneb", "t_clearb", 4, 6, "4 um: ends the charge", "stacked three: 6 um")
+    # charge from gl low until sw is high; the latch keeps it ended
+    inputs = ("t_swb", "t_glb", "t_doneb", "t_clearb")
+    up = ("p", [("p", "MPchg%s" % tag, net, 4 if net == "t_swb" else 1, 0.5,
+                 "4 um: ends the charge" if net == "t_swb" else "minimum, no timing edge")
+                for tag, net in zip("abcd", inputs)])
+    down = ("s", [("n", "MNchg%s" % tag, net, 6, 0.5, "stacked four: 6 um") for tag, net in zip("abcd", inputs)])
     x = d.gate(x, y, up, down, "t_chgb")
     x = d.inverter(x, y, "chg", "t_chgb", "t_chg", 1, 1, "drives the steering switch", "drives the steering switch")
 
@@ -284,13 +299,14 @@ def timer(sh, y):
                   "MIM %s x %s um, about 50 fF: swings under 0.6 V at the longest charge, fast_hot"
                   % (fmt(TIMER_W), fmt(TIMER_L)))
 
-    # clear switch, shorting the comparator so that C_T sits at its trip
-    d.draw(("n", "MNct", "t_clear", 1, 0.5, "clear switch, minimum"), x, y, "t_ct", "t_cmp")
-    d.draw(("p", "MPct", "t_clearb", 1, 0.5, "clear switch, minimum"), x + COLUMN, y, "t_ct", "t_cmp")
-    for left in (x, x + COLUMN):
-        sh.label(left + 20, y, "t_ct")
-        sh.label(left + 20, y + ROW, "t_cmp")
-    x += 2 * COLUMN + GAP
+    # Clear switch, shorting the comparator so that C_T sits at its trip.
+    # It is a PMOS alone, so that its turn-off lifts C_T by about 80 mV.
+    # Without a charge the comparator then still reads C_T as above the
+    # trip, and the discharge always crosses it from the same side.
+    d.draw(("p", "MPct", "t_clearb", 4, 1, "4 x 1 um: its channel charge sets the step on C_T"), x, y, "t_ct", "t_cmp")
+    sh.label(x + 20, y, "t_ct")
+    sh.label(x + 20, y + ROW, "t_cmp")
+    x += COLUMN + GAP
 
     # comparator, unstarved, off with both channels off
     up = ("s", [("p", "MPcmh", "t_idle", 16, 0.5, "header, off with both channels off; 16 um beside MPcmp"),
@@ -300,12 +316,21 @@ def timer(sh, y):
                    "that the first pulse after release is not held")])
     x = d.gate(x, y, up, down, "t_cmp")
 
+    # Overflow: C_T far above any real charge means that sw never reached
+    # its trip with the high side on. The hold is then released, so that it
+    # cannot keep the high side on for good.
+    x = d.inverter(x, y, "ovb", "t_ct", "t_ovfb", 2, 0.42, "2 um against the long MNovb: trip near 0.7 vdrv",
+                   "0.42 x 4 um: weak, draws a few uA at the usual C_T", ln=4)
+    x = d.inverter(x, y, "ovf", "t_ovfb", "t_ovf", 1, 1, "minimum", "minimum")
+
     # release latch, set once the discharge has brought C_T below the trip
     # (placed after the discharge gates, which it reads)
-    up = ("p", [("p", "MPrlsa", "t_cmp", 2, 0.5, "2 um, no timing edge"),
-                ("p", "MPrlsb", "t_dis", 2, 0.5, "2 um, no timing edge")])
-    down = ("s", [("n", "MNrlsa", "t_cmp", 6, 0.5, "6 um, next to the output: the release edge"),
-                  ("n", "MNrlsb", "t_dis", 6, 0.5, "6 um, on before the release")])
+    up = ("s", [("p", "MPrlso", "t_ovf", 2, 0.5, "2 um, no timing edge"),
+                ("p", [("p", "MPrlsa", "t_cmp", 2, 0.5, "2 um, no timing edge"),
+                       ("p", "MPrlsb", "t_dis", 2, 0.5, "2 um, no timing edge")])])
+    down = ("p", [("s", [("n", "MNrlsa", "t_cmp", 6, 0.5, "6 um, next to the output: the release edge"),
+                         ("n", "MNrlsb", "t_dis", 6, 0.5, "6 um, on before the release")]),
+                  ("n", "MNrlso", "t_ovf", 1, 0.5, "releases on overflow")])
     x = d.gate(x, y, up, down, "t_relset")
     up, down = nand("rlq", "t_relset", "t_relb", 1, 1, "release latch, minimum", "release latch, minimum")
     x = d.gate(x, y, up, down, "t_rel")
@@ -315,7 +340,9 @@ def timer(sh, y):
     # Discharge once done and the request is off, until released. The units
     # match the bias's W2 L2 diode at vbn, and the current is steered to
     # vdrv between discharges.
-    up, down = nand3("dis", "t_done", "h_reqb", "t_relb", 2, 6, "2 um", "stacked three, 6 um: starts the discharge")
+    up, down = nand("swd", "t_swb", "t_doneb", 2, 2, "2 um: sw high starts the discharge", "2 um, stacked")
+    x = d.gate(x, y, up, down, "t_swdone")
+    up, down = nand3("dis", "t_swdone", "h_reqb", "t_relb", 2, 6, "2 um", "stacked three, 6 um: starts the discharge")
     x = d.gate(x, y, up, down, "t_disb")
     x = d.inverter(x, y, "dis", "t_disb", "t_dis", 4, 2, "starts the discharge", "drives the discharge switch")
     d.draw(("n", "MDS", "t_dis", 2, 0.5, "discharge switch out of C_T"), x, y, "t_ct", "t_di")
