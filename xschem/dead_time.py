@@ -16,11 +16,11 @@ CAP_W, CAP_L = 3.2, 3.2
 
 # Correction timer. The share k is CHARGE_UNITS / DISCHARGE_UNITS, a ratio
 # of unit mirrors matched to the bias's own diodes.
-CHARGE_UNITS = 3
+CHARGE_UNITS = 2
 LAG_N = 1.0
-DISCHARGE_UNITS = 5
+DISCHARGE_UNITS = 7
 TIMER_W, TIMER_L = 5, 5
-SENSE_W, SENSE_L = 4.5, 4.5
+SENSE_W, SENSE_L = 5.5, 5.5
 DIVIDER_W, DIVIDER_L = 3, 3
 
 ROW = 140
@@ -247,18 +247,19 @@ def timer(sh, y):
     x = d.inverter(x, y, "gls", "gl", "t_glb", 4, 8, "4 um lifts t_glb in under 0.1 ns once gl is low",
                    "8 um against MPgls: trip near 0.9 V, where the low side stops conducting")
 
-    # Sense sw through a MIM divider of about 0.63, reset to zero while
-    # cleared, so that a plain inverter trips near 0.72 vin and no device
+    # Sense sw through a MIM divider of about 0.7, reset to zero while
+    # cleared, so that a plain inverter trips near 0.65 vin and no device
     # sits at its trip with both channels off.
     x = d.passive(x, y + 100, "mim", "CSW", "t_swx", "sw", SENSE_W, SENSE_L,
-                  "MIM %s x %s um, about 40 fF from sw, bottom plate on sw" % (fmt(SENSE_W), fmt(SENSE_L)))
+                  "MIM %s x %s um, about 60 fF from sw, bottom plate on sw" % (fmt(SENSE_W), fmt(SENSE_L)))
     x = d.passive(x, y + 100, "mim", "CSG", "t_swx", "vss", DIVIDER_W, DIVIDER_L,
-                  "MIM %s x %s um, with the inverter's gate it sets the 0.63 ratio" % (fmt(DIVIDER_W), fmt(DIVIDER_L)))
+                  "MIM %s x %s um, with the inverter's gate it sets the 0.7 ratio" % (fmt(DIVIDER_W), fmt(DIVIDER_L)))
     d.draw(("n", "MNswr", "t_clear", 1, 0.5, "resets the divider while sw is held low"), x, y, "t_swx", "vss")
     sh.label(x + 20, y, "t_swx")
     sh.label(x + 20, y + ROW, "vss")
     x += COLUMN + GAP
-    x = d.inverter(x, y, "swb", "t_swx", "t_swb", 2, 1, "balanced with MNswb, trip near 0.45 vdrv", "minimum")
+    x = d.inverter(x, y, "swb", "t_swx", "t_swb", 1, 1, "1 um against MNswb: trip near 0.45 vdrv, so 0.65 vin at sw",
+                   "minimum")
     x = d.inverter(x, y, "swh", "t_swb", "t_swh", 4, 2, "4 um: sets the done latch", "2 um")
 
     # done latch, set by sw high once gl is low, reset by the clear
