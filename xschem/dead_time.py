@@ -17,7 +17,7 @@ CAP_W, CAP_L = 3.2, 3.2
 # Correction timer. The share k is CHARGE_UNITS / DISCHARGE_UNITS, a ratio
 # of unit mirrors matched to the bias's own diodes.
 CHARGE_UNITS = 2
-LAG_N = 1.0
+LAG_N = 0.7
 DISCHARGE_UNITS = 7
 TIMER_W, TIMER_L = 5, 5
 SENSE_W, SENSE_L = 5.5, 5.5
@@ -238,8 +238,8 @@ def timer(sh, y):
     # clear while the low side's request is on or both channels are off
     up = ("s", [("p", "MPclra", "ls_on", 2, 0.5, "series pull-up, 2 um"),
                 ("p", "MPclrb", "t_idle", 2, 0.5, "series pull-up, 2 um")])
-    down = ("p", [("n", "MNclra", "ls_on", 1, 0.5, "clear from ls_on, which swings fully at every duty"),
-                  ("n", "MNclrb", "t_idle", 1, 0.5, "clear with both channels off, no bias needed")])
+    down = ("p", [("n", "MNclra", "ls_on", 2, 0.5, "clear from ls_on, which swings fully at every duty"),
+                  ("n", "MNclrb", "t_idle", 2, 0.5, "clear with both channels off, no bias needed")])
     x = d.gate(x, y, up, down, "t_clearb")
     x = d.inverter(x, y, "clr", "t_clearb", "t_clear", 2, 1, "drives the clear switches", "drives the clear switches")
 
@@ -258,9 +258,9 @@ def timer(sh, y):
     sh.label(x + 20, y, "t_swx")
     sh.label(x + 20, y + ROW, "vss")
     x += COLUMN + GAP
-    x = d.inverter(x, y, "swb", "t_swx", "t_swb", 1, 1, "1 um against MNswb: trip near 0.45 vdrv, so 0.65 vin at sw",
-                   "minimum")
-    x = d.inverter(x, y, "swh", "t_swb", "t_swh", 4, 2, "4 um: sets the done latch", "2 um")
+    x = d.inverter(x, y, "swb", "t_swx", "t_swb", 2, 2, "2 um against MNswb: trip near 0.45 vdrv, so 0.65 vin at sw",
+                   "2 um: the sense edge")
+    x = d.inverter(x, y, "swh", "t_swb", "t_swh", 4, 2, "4 um: starts the discharge", "2 um")
 
     # done latch, set by sw high once gl is low, reset by the clear
     up, down = nand("set", "t_swh", "t_glb", 4, 4, "4 um: the end of the charge", "4 um, stacked")
@@ -301,10 +301,17 @@ def timer(sh, y):
                   % (fmt(TIMER_W), fmt(TIMER_L)))
 
     # Clear switch, shorting the comparator so that C_T sits at its trip.
-    # It is a PMOS alone, so that its turn-off lifts C_T by about 80 mV.
-    # Without a charge the comparator then still reads C_T as above the
-    # trip, and the discharge always crosses it from the same side.
-    d.draw(("p", "MPct", "t_clearb", 4, 1, "4 x 1 um: its channel charge sets the step on C_T"), x, y, "t_ct", "t_cmp")
+    # It closes at the release already, because at 90% the low side's
+    # request alone is too short to restore C_T. It is a PMOS alone, so
+    # that its turn-off lifts C_T by about 80 mV: without a charge the
+    # comparator still reads C_T as above the trip, and the discharge
+    # always crosses it from the same side.
+    up = ("s", [("p", "MPzra", "t_clear", 4, 0.5, "series pull-up, 4 um: the step's edge"),
+                ("p", "MPzrb", "t_rel", 4, 0.5, "series pull-up, 4 um")])
+    down = ("p", [("n", "MNzra", "t_clear", 2, 0.5, "restores C_T while cleared"),
+                  ("n", "MNzrb", "t_rel", 2, 0.5, "restores C_T from the release on")])
+    x = d.gate(x, y, up, down, "t_zerob")
+    d.draw(("p", "MPct", "t_zerob", 4, 1, "4 x 1 um: its channel charge sets the step on C_T"), x, y, "t_ct", "t_cmp")
     sh.label(x + 20, y, "t_ct")
     sh.label(x + 20, y + ROW, "t_cmp")
     x += COLUMN + GAP
@@ -328,9 +335,11 @@ def timer(sh, y):
     # (placed after the discharge gates, which it reads)
     up = ("s", [("p", "MPrlso", "t_ovf", 2, 0.5, "2 um, no timing edge"),
                 ("p", [("p", "MPrlsa", "t_cmp", 2, 0.5, "2 um, no timing edge"),
-                       ("p", "MPrlsb", "t_dis", 2, 0.5, "2 um, no timing edge")])])
-    down = ("p", [("s", [("n", "MNrlsa", "t_cmp", 6, 0.5, "6 um, next to the output: the release edge"),
-                         ("n", "MNrlsb", "t_dis", 6, 0.5, "6 um, on before the release")]),
+                       ("p", "MPrlsb", "t_dis", 2, 0.5, "2 um, no timing edge"),
+                       ("p", "MPrlsc", "t_swdone", 2, 0.5, "2 um, no timing edge")])])
+    down = ("p", [("s", [("n", "MNrlsa", "t_cmp", 10, 0.5, "10 um, next to the output: the release edge"),
+                         ("n", "MNrlsb", "t_dis", 10, 0.5, "10 um, on before the release"),
+                         ("n", "MNrlsc", "t_swdone", 10, 0.5, "10 um: no release before sw is high")]),
                   ("n", "MNrlso", "t_ovf", 1, 0.5, "releases on overflow")])
     x = d.gate(x, y, up, down, "t_relset")
     up, down = nand("rlq", "t_relset", "t_relb", 1, 1, "release latch, minimum", "release latch, minimum")
@@ -338,12 +347,15 @@ def timer(sh, y):
     up, down = nand("rlr", "t_rel", "t_clearb", 1, 1, "release latch, minimum", "release latch, minimum")
     x = d.gate(x, y, up, down, "t_relb")
 
-    # Discharge once done and the request is off, until released. The units
+    # Discharge once the request is off, until released. If the charge is
+    # still running both currents flow, and the release then waits for sw
+    # to be high. The units
     # match the bias's W2 L2 diode at vbn, and the current is steered to
     # vdrv between discharges.
-    up, down = nand("swd", "t_swb", "t_doneb", 2, 2, "2 um: sw high starts the discharge", "2 um, stacked")
+    up, down = nand("swd", "t_swb", "t_doneb", 1, 1, "minimum", "minimum")
     x = d.gate(x, y, up, down, "t_swdone")
-    up, down = nand3("dis", "t_swdone", "h_reqb", "t_relb", 2, 6, "2 um", "stacked three, 6 um: starts the discharge")
+    up, down = nand("dis", "h_reqb", "t_relb", 2, 6, "2 um, no timing edge", "6 um, stacked: the request going off "
+                    "starts the discharge")
     x = d.gate(x, y, up, down, "t_disb")
     x = d.inverter(x, y, "dis", "t_disb", "t_dis", 4, 2, "starts the discharge", "drives the discharge switch")
     d.draw(("n", "MDS", "t_dis", 2, 0.5, "discharge switch out of C_T"), x, y, "t_ct", "t_di")
