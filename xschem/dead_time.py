@@ -16,7 +16,7 @@ CAP_W, CAP_L = 3.2, 3.2
 
 # Correction timer. The share k is CHARGE_UNITS / DISCHARGE_UNITS, a ratio
 # of unit mirrors matched to the bias's own diodes.
-CHARGE_UNITS = 2
+CHARGE_UNITS = 3
 LAG_N = 0.7
 DISCHARGE_UNITS = 7
 TIMER_W, TIMER_L = 5, 5
@@ -206,8 +206,8 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
     pulls = ("p", [("n", "MO3%s" % p, reqb, 16, 0.5, "turn-off pull-down, the timing edge: 16 um under MO7"),
                    ("n", "MO4%s" % p, n("donb"), 2, 0.5, "holds X_on low while the delay runs")])
     if hold:
-        up = ("p", [series, ("s", [("p", "MK1%s" % p, "t_holdb", 2, 0.5, "keeper, holds hs_on high while held"),
-                                   ("p", "MK2%s" % p, n("onb"), 2, 0.5, "keeper acts only once hs_on is high")])])
+        up = ("p", [series, ("s", [("p", "MK1%s" % p, "t_holdb", 4, 0.5, "keeper, 4 um: holds hs_on high while held"),
+                                   ("p", "MK2%s" % p, n("onb"), 4, 0.5, "keeper acts only once hs_on is high")])])
         cut = ("n", "MO7%s" % p, "t_holdb", 16, 0.5, "cuts the pull-downs while held; 16 um as MO3")
         pulls = ("p", [pulls[1][0], pulls[1][1]])
     else:
