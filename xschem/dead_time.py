@@ -186,7 +186,8 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
                 ("p", "MPen%s" % p, x_n, 48, 0.5, "series pull-up, small beside R"),
                 ("p", "MPoe%s" % p, other_on, 48, 0.5,
                  "series pull-up next to X_en, as the other side's turn-off comes last")])
-    down = ("n", "MNen%s" % p, x_n, 1, 0.5, "resets the delay once X_n has risen")
+    down = ("n", "MNen%s" % p, x_n, 3, 0.5, "3 um resets the delay once X_n has risen, within the 2 ns "
+            "off-time at 90%")
     x = d.gate(x, y, up, down, n("en"))
     x = d.passive(x, y + 100, "res", "R%s" % p, n("en"), n("rc"), RES_W, RES_L,
                   "res_high_po %s x %s um: the R of the delay" % (fmt(RES_W), fmt(RES_L)))
@@ -203,7 +204,7 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
                      "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
                     ("p", "MO1%s" % p, reqb, 48, 0.5, "series pull-up of three: 48 um each"),
                     ("p", "MO2%s" % p, n("donb"), 48, 0.5, "next to the output, as the delay's edge comes last")])
-    pulls = ("p", [("n", "MO3%s" % p, reqb, 16, 0.5, "turn-off pull-down, the timing edge: 16 um under MO7"),
+    pulls = ("p", [("n", "MO3%s" % p, reqb, 16, 0.5, "turn-off pull-down, the timing edge: 16 um over MO7"),
                    ("n", "MO4%s" % p, n("donb"), 2, 0.5, "holds X_on low while the delay runs")])
     if hold:
         up = ("p", [series, ("s", [("p", "MK1%s" % p, "t_holdb", 4, 0.5, "keeper, 4 um: holds hs_on high while held"),
@@ -213,7 +214,7 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
     else:
         up = series
         cut = ("n", "MO7%s" % p, "vdrv", 16, 0.5, "always on: matches the high side's hold device in the stack")
-    down = [("s", [cut, pulls]), ("n", "MO6%s" % p, other_on, 2, 0.5, "holds X_on low while the other side is on")]
+    down = [("s", [pulls, cut]), ("n", "MO6%s" % p, other_on, 2, 0.5, "holds X_on low while the other side is on")]
     if hold:
         down.append(("n", "MK3%s" % p, n("onb"), 0.42, 1, "weak keeper: holds a low hs_on low while held"))
     down = ("p", down)
