@@ -70,13 +70,12 @@ bhold_out out 0 i=1000*v(release)*(v(out)-v(swaverage)+iload*coil_rs)
 .control
 set num_threads=1
 save v(en) v(xdut.hs_p) v(xdut.hs_on) v(xdut.gh) i(vcoil)
-let rail_half = vin/2
-let en_half = vdd/2
-let gh_off = vin - 0.5
-let t_pwm_fall = (clocks - 1)*period + duty*period/2
 
-* reference run, en held high: the high-side request goes off at t_req
+* reference run, en held high: the request goes off at t_req, and the hold
+* ends at t_on_end
 run
+let t_pwm_fall = (clocks - 1)*period + duty*period/2
+let rail_half = vin/2
 let t_req = t_pwm_fall
 let t_on_end = t_pwm_fall + 1n
 meas tran t_req when v(xdut.hs_p)=rail_half fall=1 from=$&t_pwm_fall
@@ -84,33 +83,41 @@ meas tran t_on_end when v(xdut.hs_on)=rail_half fall=1 from=$&t_pwm_fall
 let hold_ns = (t_on_end - t_req)*1e9
 echo "disable: request off at $&t_req s, hold $&hold_ns ns"
 
+* Each tran makes a new plot, so the times and the worst figures are
+* carried from run to run as variables.
+set request = "$&t_req"
+set hold = "$&t_on_end"
+set worst_off = 0
+set worst_peak = 0
+
 * en falls at three offsets inside the hold, from its start to its end
-let off_ns = 0
-let peak_a = 0
 foreach share 0.1 0.5 0.9
-  let t_fall = t_req + $share*(t_on_end - t_req)
+  let t_fall = $request + $share*($hold - $request)
   let t_fall_end = t_fall + 100p
   let t_stop = t_fall + 10n
   alter @ven[pwl] = [ 0 $&vdd $&t_fall $&vdd $&t_fall_end 0 ]
   tran 20p $&t_stop
 
   * a measurement that fails keeps its old value, so start from a miss
-  let t_en = t_fall
+  let t_en = $request
   let t_gh = 1
-  meas tran t_en when v(en)=en_half fall=1 from=$&t_pwm_fall
+  let en_half = vdd/2
+  let gh_off = vin - 0.5
+  let from_en = $request - 1n
+  meas tran t_en when v(en)=en_half fall=1 from=$&from_en
   meas tran t_gh when v(xdut.gh)=gh_off rise=1 from=$&t_en
   let this_ns = (t_gh - t_en)*1e9
   let coil_abs = abs(i(vcoil))
   meas tran this_peak max coil_abs
   echo "disable: en falls $share of the hold after the request, high side off in $&this_ns ns"
-  if this_ns > off_ns
-    let off_ns = this_ns
+  if this_ns > $worst_off
+    set worst_off = "$&this_ns"
   end
-  if this_peak > peak_a
-    let peak_a = this_peak
+  if this_peak > $worst_peak
+    set worst_peak = "$&this_peak"
   end
 end
-echo "off_ns = $&off_ns"
-echo "peak_a = $&peak_a"
+echo "off_ns = $worst_off"
+echo "peak_a = $worst_peak"
 .endc
 .end

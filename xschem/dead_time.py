@@ -204,16 +204,16 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
                      "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
                     ("p", "MO1%s" % p, reqb, 48, 0.5, "series pull-up of three: 48 um each"),
                     ("p", "MO2%s" % p, n("donb"), 48, 0.5, "next to the output, as the delay's edge comes last")])
-    pulls = ("p", [("n", "MO3%s" % p, reqb, 16, 0.5, "turn-off pull-down, the timing edge: 16 um over MO7"),
+    pulls = ("p", [("n", "MO3%s" % p, reqb, 20, 0.5, "turn-off pull-down, the timing edge: 20 um over MO7"),
                    ("n", "MO4%s" % p, n("donb"), 2, 0.5, "holds X_on low while the delay runs")])
     if hold:
         up = ("p", [series, ("s", [("p", "MK1%s" % p, "t_holdb", 4, 0.5, "keeper, 4 um: holds hs_on high while held"),
                                    ("p", "MK2%s" % p, n("onb"), 4, 0.5, "keeper acts only once hs_on is high")])])
-        cut = ("n", "MO7%s" % p, "t_holdb", 16, 0.5, "cuts the pull-downs while held; 16 um as MO3")
+        cut = ("n", "MO7%s" % p, "t_holdb", 24, 0.5, "cuts the pull-downs while held; 24 um under MO3")
         pulls = ("p", [pulls[1][0], pulls[1][1]])
     else:
         up = series
-        cut = ("n", "MO7%s" % p, "vdrv", 16, 0.5, "always on: matches the high side's hold device in the stack")
+        cut = ("n", "MO7%s" % p, "vdrv", 24, 0.5, "always on: matches the high side's hold device in the stack")
     down = [("s", [pulls, cut]), ("n", "MO6%s" % p, other_on, 2, 0.5, "holds X_on low while the other side is on")]
     if hold:
         down.append(("n", "MK3%s" % p, n("onb"), 0.42, 1, "weak keeper: holds a low hs_on low while held"))
@@ -336,10 +336,10 @@ def timer(sh, y):
     # (placed after the discharge gates, which it reads)
     up = ("s", [("p", "MPrlso", "t_ovf", 2, 0.5, "2 um, no timing edge"),
                 ("p", [("p", "MPrlsa", "t_cmp", 2, 0.5, "2 um, no timing edge"),
-                       ("p", "MPrlsb", "t_dis", 2, 0.5, "2 um, no timing edge"),
+                       ("p", "MPrlsb", "h_reqb", 2, 0.5, "2 um, no timing edge"),
                        ("p", "MPrlsc", "t_swdone", 2, 0.5, "2 um, no timing edge")])])
     down = ("p", [("s", [("n", "MNrlsa", "t_cmp", 10, 0.5, "10 um, next to the output: the release edge"),
-                         ("n", "MNrlsb", "t_dis", 10, 0.5, "10 um, on before the release"),
+                         ("n", "MNrlsb", "h_reqb", 10, 0.5, "10 um: no release before the request goes off"),
                          ("n", "MNrlsc", "t_swdone", 10, 0.5, "10 um: no release before sw is high")]),
                   ("n", "MNrlso", "t_ovf", 1, 0.5, "releases on overflow")])
     x = d.gate(x, y, up, down, "t_relset")
