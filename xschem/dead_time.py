@@ -280,10 +280,26 @@ def timer(sh, y):
     x = d.gate(x, y, up, down, "t_chgb")
     x = d.inverter(x, y, "chg", "t_chgb", "t_chg", 1, 1, "drives the steering switch", "drives the steering switch")
 
-    # Charge current: each unit copies the bias's W4 L2 diode at vbp and is
-    # its own device for its own mismatch. Between charges the current is
-    # steered away, so that t_ci does not rise to vdrv and kick C_T.
-    units = ("p", [("p", "MCU%d" % i, "vbp", 4, 2, "unit of I_C, W4 L2 as the bias's vbp diode")
+    # Local mirrors. The bias sees one vbn unit only, because the timer's
+    # units on vbp and vbn slowed the bias start-up past its six clocks,
+    # and their drains kicked its nodes at every edge. One vbn unit feeds a
+    # local vbp diode (t_pd), whose copy feeds a local vbn diode (t_nd).
+    d.draw(("p", "MPD", "t_pd", 4, 2, "local vbp diode, W4 L2 as the bias's"), x, y, "vdrv", "t_pd")
+    sh.label(x + 20, y, "vdrv")
+    sh.label(x + 20, y + ROW, "t_pd")
+    d.draw(("n", "MBN", "vbn", 2, 2, "one vbn unit, W2 L2 as the bias's diode"), x, y + ROW, "t_pd", "vss")
+    sh.label(x + 20, y + 2 * ROW, "vss")
+    d.draw(("p", "MBP", "t_pd", 4, 2, "copies the local unit into the vbn diode"), x + COLUMN, y, "vdrv", "t_nd")
+    sh.label(x + COLUMN + 20, y, "vdrv")
+    sh.label(x + COLUMN + 20, y + ROW, "t_nd")
+    d.draw(("n", "MND", "t_nd", 2, 2, "local vbn diode, W2 L2"), x + COLUMN, y + ROW, "t_nd", "vss")
+    sh.label(x + COLUMN + 20, y + 2 * ROW, "vss")
+    x += 2 * COLUMN + GAP
+
+    # Charge current: each unit copies the local vbp diode and is its own
+    # device for its own mismatch. Between charges the current is steered
+    # away, so that t_ci does not rise to vdrv and kick C_T.
+    units = ("p", [("p", "MCU%d" % i, "t_pd", 4, 2, "unit of I_C, W4 L2 as MPD")
                    for i in range(CHARGE_UNITS)])
     sh.label(x + 20, y, "vdrv")
     d.draw(units, x, y, "vdrv", "t_ci")
@@ -291,10 +307,14 @@ def timer(sh, y):
     sh.label(x + 20, below, "t_ci")
     d.draw(("p", "MCS", "t_chgb", 2, 0.5, "charge switch into C_T"), x, below, "t_ci", "t_ct")
     sh.label(x + 20, below + ROW, "t_ct")
-    d.draw(("p", "MCD", "t_chg", 2, 0.5, "steers I_C to vss between charges"), x + COLUMN, below, "t_ci", "vss")
+    d.draw(("p", "MCD", "t_chg", 2, 0.5, "steers I_C to t_sink between charges"), x + COLUMN, below, "t_ci", "t_sink")
     sh.label(x + COLUMN + 20, below, "t_ci")
-    sh.label(x + COLUMN + 20, below + ROW, "vss")
-    x += max(width(units), 2 * COLUMN) + GAP
+    sh.label(x + COLUMN + 20, below + ROW, "t_sink")
+    d.draw(("n", "MNsink", "t_sink", 1, 0.5, "diode: holds t_ci near C_T between charges, so that the units' "
+            "drains barely move and do not kick vbp"), x + 2 * COLUMN, below, "t_sink", "vss")
+    sh.label(x + 2 * COLUMN + 20, below, "t_sink")
+    sh.label(x + 2 * COLUMN + 20, below + ROW, "vss")
+    x += max(width(units), 3 * COLUMN) + GAP
 
     # timing capacitor
     x = d.passive(x, y + 100, "mim", "CT", "t_ct", "vss", TIMER_W, TIMER_L,
@@ -350,9 +370,8 @@ def timer(sh, y):
 
     # Discharge once the request is off, until released. If the charge is
     # still running both currents flow, and the release then waits for sw
-    # to be high. The units
-    # match the bias's W2 L2 diode at vbn, and the current is steered to
-    # vdrv between discharges.
+    # to be high. The units match the local W2 L2 diode, and the current is
+    # steered to t_dump between discharges.
     up, down = nand("swd", "t_swb", "t_doneb", 1, 1, "minimum", "minimum")
     x = d.gate(x, y, up, down, "t_swdone")
     up, down = nand("dis", "h_reqb", "t_relb", 2, 6, "2 um, no timing edge", "6 um, stacked: the request going off "
@@ -361,15 +380,20 @@ def timer(sh, y):
     x = d.inverter(x, y, "dis", "t_disb", "t_dis", 4, 2, "starts the discharge", "drives the discharge switch")
     d.draw(("n", "MDS", "t_dis", 2, 0.5, "discharge switch out of C_T"), x, y, "t_ct", "t_di")
     sh.label(x + 20, y, "t_ct")
-    d.draw(("n", "MDD", "t_disb", 2, 0.5, "steers I_D to vdrv between discharges"), x + COLUMN, y, "vdrv", "t_di")
-    sh.label(x + COLUMN + 20, y, "vdrv")
+    d.draw(("n", "MDD", "t_disb", 2, 0.5, "steers I_D to t_dump between discharges"), x + COLUMN, y, "t_dump",
+           "t_di")
+    sh.label(x + COLUMN + 20, y, "t_dump")
+    d.draw(("p", "MPdump", "t_dump", 4, 0.5, "diode: holds t_di near C_T between discharges, so that the units' "
+            "drains barely move and do not kick vbn"), x + 2 * COLUMN, y, "vdrv", "t_dump")
+    sh.label(x + 2 * COLUMN + 20, y, "vdrv")
+    sh.label(x + 2 * COLUMN + 20, y + ROW, "t_dump")
     sh.label(x + COLUMN + 20, y + ROW, "t_di")
-    units = ("p", [("n", "MDU%d" % i, "vbn", 2, 2, "unit of I_D, W2 L2 as the bias's vbn diode")
+    units = ("p", [("n", "MDU%d" % i, "t_nd", 2, 2, "unit of I_D, W2 L2 as MND")
                    for i in range(DISCHARGE_UNITS)])
     sh.label(x + 20, y + ROW, "t_di")
     d.draw(units, x, y + ROW, "t_di", "vss")
     sh.label(x + 20, y + ROW + height(units), "vss")
-    x += max(width(units), 2 * COLUMN) + GAP
+    x += max(width(units), 3 * COLUMN) + GAP
 
     # Hold from gl low until released. The release edge passes t_relset
     # directly, and the latch keeps it released.
