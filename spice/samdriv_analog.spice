@@ -19,16 +19,13 @@ cw_vbp vbp vss 20f
 cw_vbn vbn vss 20f
 
 * dead time
-xdead hs_p hs_n ls_p ls_n vbp vbn hs_on ls_on sw_sense gl_sense vdrv vss dead_time
+xdead hs_p hs_n ls_p ls_n vbp vbn hs_on ls_on sw gl vdrv vss dead_time
 cw_hs_on hs_on vss 15f
 cw_ls_on ls_on vss 15f
 
-* Sense lines from the switch arrays back to dead_time, about 300 um of
-* narrow metal each. They carry only the two sense inverters' gates.
-rw_sw sw sw_sense 10
-cw_sw_sense sw_sense vss 30f
-rw_gl gl gl_sense 10
-cw_gl_sense gl_sense vss 30f
+* sense lines from the switch arrays back to dead_time, about 300 um each
+cw_sw_sense sw vss 30f
+cw_gl_sense gl vss 30f
 
 * gate buffers
 xbufh hs_on gh vdrv vss buffer_hs
