@@ -2,7 +2,7 @@
 
 At 10% duty the coil valley can be too weak to swing sw before the high side turns on, so the rising edge of sw comes late and the averaged output bows against duty.
 dead_time measures the lateness of each rising edge on a MIM capacitor, C_T, and holds the high side's turn-off in the same cycle until a share k of that charge has been removed again.
-The share is the ratio of two sets of unit mirrors, each matched to its own diode in the bias, so process, supply and temperature cancel to first order.
+The share is the ratio of two sets of unit mirrors, each matched within its own device type, so process, supply and temperature cancel to first order.
 
 ## Operation
 
@@ -10,54 +10,64 @@ Each period has four phases.
 
 | Phase | Starts | Ends | C_T |
 |---|---|---|---|
-| clear | ls_on rises, or both channels are off | ls_on falls | shorted to the comparator's output, so it settles at the comparator's trip |
-| charge | gl falls through about 0.9 V (t_glb) | sw rises through about 0.65 vin (t_swb falls) | charged by I_C, two vbp units |
-| wait | the charge ends | the high-side request goes off (h_reqb rises) | held |
-| discharge | sw is high and the request is off | the comparator sees C_T back at its trip | discharged by I_D, seven vbn units |
+| restore | the hold is released, or both channels are off | ls_on falls | shorted to the comparator's output, so it settles at the comparator's trip, then lifted about 80 mV as the switch opens |
+| charge | gl falls through about 0.9 V (t_glb) | sw rises through about 0.65 vin (t_swb falls) | charged by I_C, three units |
+| discharge | the high-side request goes off (h_reqb rises) | the release | discharged by I_D, seven units, while any charge still runs |
+| release | C_T is back at the trip and sw is high | the next clear | held by the release latch |
 
-The hold is asserted as soon as gl is low, before the request can go off, and it keeps hs_on high once it is high.
-It is released by the comparator through t_relset, and a latch keeps it released until the next clear.
-The sw pulse is therefore stretched by k times the charge time, plus a fixed part made of the discharge of the clear step, the comparator's delay and the hold gates.
-The low side's turn-off path carries two lag inverters, which offset that fixed part, so the duty error stays centred.
+The hold closes as soon as gl is sensed low, before the request can go off, and keeps hs_on high once it is high.
+It is released by t_relset when the comparator sees C_T back at its trip, but not before sw is high, and a latch (t_rel, t_relb) keeps it released until ls_on next rises.
+The release therefore comes at the later of two times: the request going off plus k times the charge time, and sw passing its trip.
+Each sw pulse is stretched by that amount plus a fixed part (the 80 mV step, the comparator and the hold gates).
+Two lag inverters in the low side's turn-off path offset the fixed part, so the duty error stays centred.
 
-If the request goes off before sw has reached the sense trip (slow corners at 10%), the discharge waits for sw, so the charge always ends on the sw sense alone.
+When en falls, run falls and both requests go off, so both complement rails rise (t_live falls).
+The clear, the release and the reset of the sw sense then follow through plain gates that need no bias, and the high side turns off within the turn-off path's delay even while the correction holds.
 
 ## Circuit
 
 | Part | Devices | Notes |
 |---|---|---|
-| both-off detect | NAND of hs_n and ls_n (t_live, t_idle) | both complement rails are high only with both requests off, so the clear and the release need no bias |
+| both-off detect | NAND of hs_n and ls_n (t_live, t_idle) | both complement rails are high only with both requests off |
 | gl sense | inverter, 4 um P against 8 um N | trip near 0.9 V, where the low side stops conducting |
 | sw sense | MIM divider of about 0.7 (CSW from sw, CSG to vss) into a plain inverter | reset to 0 V while cleared, so nothing sits at its trip with both channels off |
 | done latch | NAND latch, set by sw high with gl low, reset by the clear | keeps the charge ended once sw falls again |
-| charge | 2 units W4 L2 at vbp, switch MCS, steering MCD | steering keeps the source node near vss between charges |
-| discharge | 7 units W2 L2 at vbn, switch MDS, steering MDD | steering keeps the source node near vdrv between discharges |
+| local mirrors | one W2 L2 unit at vbn (MBN) into a W4 L2 diode (MPD), copied (MBP) into a W2 L2 diode (MND) | the bias sees one unit only |
+| charge | three W4 L2 units at MPD's gate, switch MCS, steering MCD into the diode MNsink | the units' drains stay near C_T between charges |
+| discharge | seven W2 L2 units at MND's gate, switch MDS, steering MDD into the diode MPdump | the units' drains stay near C_T between discharges |
 | C_T | cap_mim_m3_1, 5 x 5 um | about 50 fF, plus the comparator's gate |
-| clear switch | PMOS alone, 4 x 1 um | its turn-off lifts C_T by about 80 mV, so the discharge always crosses the trip from above |
-| comparator | unstarved inverter with a header, off with both channels off | MNcmo holds its output and C_T low while both channels are off |
-| overflow | inverter with a high trip on C_T | releases the hold if sw never reaches its trip with the high side on |
-| hold | NAND of t_glb, t_clearb, t_relb and t_relset into MO7h | MO7h cuts the pull-downs of hs_on, MK1h and MK2h keep it high, MK3h keeps a low hs_on low |
+| clear switch | PMOS alone, 4 x 1 um, closed from the release to the end of the clear | its turn-off step makes every discharge cross the trip from above |
+| comparator | unstarved inverter with a header | off with both channels off, when MNcmo holds its output and C_T low |
+| overflow | inverter with a trip near 0.7 vdrv on C_T | releases the hold if sw never reaches its trip with the high side on |
+| hold | NAND of t_glb, t_clearb, t_relb and t_relset into MO7h | MO7h cuts the pull-downs of hs_on at their source, MK1h and MK2h keep it high, MK3h keeps a low hs_on low |
 
-Every unit mirror and sense device is its own instance, with its own mismatch draw.
-The low side's output gate has MO7l with its gate at vdrv, so both turn-off stacks are alike.
+Every unit, diode and sense device is its own instance, with its own mismatch draw.
+The low side's output stack has MO7l with its gate at vdrv, so both turn-off stacks are alike.
 
 ## Sizing
 
 | Item | Value | Reason |
 |---|---|---|
-| k | 2/7 | chosen from the steady averages at slow_hot (see the attempts for the nonlinearity) |
-| I_C | 2 units | one unit is 5.6 uA at slow_cold and 20 uA at fast_hot, so the swing on C_T stays under 0.6 V |
+| k | 3/7 | set by the steady averages of sw against duty (see the attempts for the nonlinearity) |
+| I_C | 3 units | one unit is 5.6 uA at slow_cold and 20 uA at fast_hot, so C_T swings under 0.6 V |
 | I_D | 7 units | a steep ramp at the trip keeps the comparator's delay short |
-| sw trip | about 0.65 vin | the slow_cold plateau near vin/2 must not stop the charge, while a full swing passes it at once |
+| sw trip | about 0.65 vin | the slow_cold plateau near vin/2 must not end the charge, while a full swing passes it at once |
 
-## Turn-off with the macro disabled
+## Results
 
-When en falls, run falls and both requests go off, so both complement rails rise.
-t_idle then clears C_T, forces the release and resets the sense divider through plain gates, and the high side turns off within the turn-off path's delay even while the correction holds charge.
-The disable bench (benches/disable.sp) checks this at 10% duty with en falling at 0.1, 0.5 and 0.9 of the hold after the request goes off.
+Schematic, duty deck run to 40 clocks, average of sw over the last five periods, deviation from the line through 10% and 90% in % of vin.
+
+| Corner | 20% | 50% |
+|---|---|---|
+| slow_hot | -0.30% | -0.12% |
+| typical | +0.49% | +0.43% |
+| slow_cold | +0.75% | +0.58% |
+| fast_cold | +0.34% | +0.42% |
+| fast_hot | +0.45% | +0.55% |
+
+The slow_cold, fast_cold and fast_hot rows come from the design before the local mirrors and the faster release path, whose changes are alike at every duty. The points at 11%, 12%, 13%, 15% and 80% of `make linearity` were not run.
 
 ## Hazards
 
-- A lone 1 ns pwm pulse may drop its request before gl falls. The hold then keeps a low hs_on low (MK3h) until ls_on rises and clears it.
-- The divider is reset only while cleared. After the operating point of a bench it can start at 0 V with sw high, so the first pulse is released by the overflow detector.
-- At 90% the clear lasts only for the shortest low-side request, so the discharge is stopped by the release latch and C_T needs only a small step to return to the trip.
+- A lone 1 ns pwm pulse is lost at typical, because the low side's lag delays the high side's turn-on until after its request has gone. The pulse bench gives 0 ns at typical and 1.99 ns at slow_hot.
+- The sw sense divider is reset only while cleared. After a bench's operating point it can start at 0 V with sw high, and the first pulse is then released by the overflow detector.
