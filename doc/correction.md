@@ -61,11 +61,11 @@ Schematic, duty deck run to 40 clocks, average of sw over the last five periods,
 |---|---|---|
 | slow_hot | -0.30% | -0.12% |
 | typical | +0.49% | +0.43% |
-| slow_cold | +0.75% | +0.58% |
-| fast_cold | +0.34% | +0.42% |
-| fast_hot | +0.45% | +0.55% |
+| slow_cold | +0.68% | +0.59% |
+| fast_cold | +0.28% | +0.36% |
+| fast_hot | +0.35% | +0.49% |
 
-The slow_cold, fast_cold and fast_hot rows come from the design before the local mirrors and the faster release path, whose changes are alike at every duty. The points at 11%, 12%, 13%, 15% and 80% of `make linearity` were not run.
+The points at 11%, 12%, 13%, 15%, 30%, 70% and 80% of `make linearity` were not run on this design. An earlier step (attempt 3 for the nonlinearity) gave 30% and 70% within 0.6% at slow_hot and typical.
 
 ## Hazards
 
