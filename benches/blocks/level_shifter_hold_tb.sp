@@ -1,9 +1,8 @@
-* level_shifter vdd-absent hold bench (run from the repo root: ngspice -b benches/blocks/level_shifter_hold_tb.sp)
-* corner/supply/temperature: edit the .lib corner, VDRV and .temp
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+Level shifter vdd-absent hold
 .include build/xschem/level_shifter.spice
-.param VDD=1.8 VDRV=3.3
-.temp 25
+
+* take vdrv from the corner's vin
+.param VDRV={vin}
 
 * vdd rises and falls at 1 V/us with vdrv up, run and pwm low
 Vdd vdd 0 PWL(0 0 0.2u 0 2.2u 2.0 3.2u 2.0 5.2u 0)
