@@ -79,7 +79,7 @@ linearity: views
 
 # Run each block's bench, and the duty bench, at the crossings of the ranges
 CROSSINGS := ss_cold_lowvdd_highvin ss_cold_highvdd_lowvin ff_hot_lowvdd_lowvin ss_rc_low ff_rc_high
-BLOCK_BENCHES := shifter hold bias switch buffer
+BLOCK_BENCHES := shifter hold bias switch buffer sequencer
 crossings: views
 	@rm -rf $(BUILD)/crossings
 	@mkdir -p $(BUILD)/crossings

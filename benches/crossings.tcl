@@ -22,6 +22,7 @@ proc wanted {bench name} {
         buffer {hs_off_ns hs_on_ns ls_off_ns ls_on_ns off_skew_ns short_gl_ns}
         switch {ron_hs ron_ls leak_hs_ua leak_ls_ua csw_pf}
         bias {sink_ua source_ua bias_supply_ua settle_ns off_after_ua}
+        sequencer {clk_to_run_ns en_to_run_ns failures}
         hold {vdd_release vdd_off vdd_assert idrv_absent idrv_peak idrv_up}
     }
     if {[dict exists $keep $bench]} {

@@ -1,11 +1,6 @@
-* Sequencer transistor-level check
-
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+Sequencer transistor-level check
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../../build/synth/sequencer.spice
-
-.param vdd=1.8
-.temp 25
+.include build/synth/sequencer.spice
 
 * Supplies
 vdd vdd 0 {vdd}
