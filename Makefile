@@ -23,7 +23,7 @@ coil: $(BUILD)/coil/coil.spice
 
 synth: $(BUILD)/synth/sequencer.spice
 
-layout: $(BUILD)/layout/level_shifter.gds
+layout: $(BUILD)/layout/level_shifter.gds $(BUILD)/layout/dead_time.gds
 
 # Netlist one leaf. HOME needs an .xschem folder, or parallel runs can fail.
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
@@ -48,13 +48,16 @@ $(BUILD)/synth/sequencer.spice: rtl/sequencer.sv synth/synth.tcl
 	@echo "synthesise sequencer"
 	yosys -q -c synth/synth.tcl
 
-# Drawn core, written by Magic from the layout script
-$(BUILD)/layout/level_shifter.gds: layout/core.tcl
+# Drawn core, both cells written by one Magic run of the layout script.
+# dead_time takes its devices from the schematic's netlist.
+$(BUILD)/layout/level_shifter.gds $(BUILD)/layout/dead_time.gds &: layout/core.tcl $(BUILD)/xschem/dead_time.spice
 	@mkdir -p $(@D)
-	@echo "layout level_shifter"
-	@magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl $@ \
+	@echo "layout level_shifter dead_time"
+	@magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl $(@D) \
 	  >$(@D)/core.log 2>&1 </dev/null || { cat $(@D)/core.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@"; cat $(@D)/core.log; exit 1; }
+	@for cell in level_shifter dead_time; do \
+	  test -s $(@D)/$$cell.gds || { echo "magic wrote no $(@D)/$$cell.gds"; cat $(@D)/core.log; exit 1; }; \
+	done
 
 # Simulate the macro at the typical corner
 typical: views

@@ -1,9 +1,11 @@
-# Level shifter core layout
+# Drawn core layout
 
-set out [lindex $argv end]
-if {![string match *.gds $out]} {set out build/layout/level_shifter.gds}
+set folder [lindex $argv end]
+if {[string match *.gds $folder]} {set folder [file dirname $folder]}
+if {$folder eq "" || [string match *.tcl $folder]} {set folder build/layout}
 set root [pwd]
-set work [file join $root [file dirname $out] mag]
+set netlist [file join $root build/xschem/dead_time.spice]
+set work [file join $root $folder mag]
 file delete -force $work
 file mkdir $work
 cd $work
@@ -38,8 +40,10 @@ proc via3 {x y} {
 proc shape {cell} {
     set columns {}
     set gates {}
+    set heads {}
     set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
     set layer ""
+    set resistor 0
     set file [open $cell.mag]
     foreach line [split [read $file] \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
@@ -51,9 +55,11 @@ proc shape {cell} {
         if {$b < $y0} {set y0 $b}
         if {$c > $x1} {set x1 $c}
         if {$d > $y1} {set y1 $d}
-        if {$layer eq "viali" && $d - $b > 0.3} {
+        if {$layer eq "viali" && $d - $b > 0.25} {
             lappend columns [list [expr {($a + $c) / 2.0}] $b $d]
+            lappend heads [list [expr {($a + $c) / 2.0}] $b $d]
         }
+        if {$layer eq "xpolycontact"} {set resistor 1}
         if {$layer eq "polycont"} {
             lappend gates [list $a $b $c $d]
         }
@@ -69,7 +75,14 @@ proc shape {cell} {
             lappend merged $column
         }
     }
-    return [dict create columns $merged gates $gates box [list $x0 $y0 $x1 $y1]]
+    # Resistor heads are terminals of their own, top first
+    if {$resistor} {
+        set merged {}
+        set heads [lsort -real -decreasing -index 2 $heads]
+    } else {
+        set heads {}
+    }
+    return [dict create columns $merged gates $gates heads $heads box [list $x0 $y0 $x1 $y1]]
 }
 
 # Draw one device into a cell of its own
@@ -155,8 +168,18 @@ proc row {ytop units gap kind well mirror xedge} {
         box [format %.3fum $xc] [format %.3fum $yc] [format %.3fum $xc] [format %.3fum $yc]
         getcell $cell child 0 0
 
+        # Resistor heads, the first net up and the second down
+        if {[llength [dict get $shapes $cell heads]]} {
+            foreach head [dict get $shapes $cell heads] net $nets direction {up down} {
+                lassign $head hx hb hd
+                terminal $net [expr {$xc + $hx}] [expr {$yc + ($direction eq "up" ? $hd : $hb)}] $direction
+            }
+            continue
+        }
+
         # Contact columns down, gate contacts joined by a bar and led up
         foreach column [dict get $shapes $cell columns] net $nets {
+            if {$column eq ""} {error "$cell has fewer contact columns than nets"}
             lassign $column cx cb cd
             terminal $net [expr {$xc + $cx}] [expr {$yc + $cb}] down
         }
@@ -194,9 +217,6 @@ proc row_width {units gap} {
 }
 
 # Spines on metal3, one per net and side of the axis
-set spine_left {hs_p hs_n xhp xhn hs_rq hs_rqb vss vdd vdrv hold pwm run pwm_b run_b n2a n2c n3a n3c}
-set spine_right {ls_p ls_n xlp xln ls_rq ls_rqb vss vdd vdrv hold}
-set crossings {}
 proc spine_x {net side} {
     global spine_left spine_right
     set list [expr {$side eq "left" ? $spine_left : $spine_right}]
@@ -248,14 +268,155 @@ proc route {first side box} {
 }
 
 proc nets_of {units direction} {
+    global shapes
     set nets {}
     foreach unit $units {
         lassign $unit cell columns gate
-        if {$direction eq "up"} {lappend nets $gate} else {lappend nets {*}$columns}
+        if {[llength [dict get $shapes $cell heads]]} {
+            lappend nets [lindex $columns [expr {$direction eq "up" ? 0 : 1}]]
+        } elseif {$direction eq "up"} {
+            lappend nets $gate
+        } else {
+            lappend nets {*}$columns
+        }
     }
     return [lsort -unique $nets]
 }
 
+
+# Start a top cell with empty terminal and crossing lists
+proc begin {cell left right} {
+    global terminals crossings spine_left spine_right cursor
+    set terminals {}
+    set crossings {}
+    set spine_left $left
+    set spine_right $right
+    set cursor 0
+    load $cell -force
+    edit
+}
+
+# Two rows mirrored about the axis, side by side
+proc row_pair {kind well left right gap xaxis} {
+    global terminals cursor
+    set up [expr {max([field [nets_of $left up] up], [field [nets_of $right up] up])}]
+    set first [llength $terminals]
+    set box [row [expr {$cursor - $up}] $left $gap $kind $well 0 [expr {-$xaxis}]]
+    route $first left $box
+    set first [llength $terminals]
+    set box [row [expr {$cursor - $up}] $right $gap $kind $well 1 $xaxis]
+    route $first right $box
+    set down [expr {max([field [concat [nets_of $left down] $well] down], [field [concat [nets_of $right down] $well] down])}]
+    set cursor [expr {[lindex $box 1] - $down - 1.0}]
+}
+
+# One row centred on the axis
+proc row_centre {kind well units gap} {
+    global terminals cursor
+    set up [field [nets_of $units up] up]
+    set first [llength $terminals]
+    set box [row [expr {$cursor - $up}] $units $gap $kind $well 0 [expr {[row_width $units $gap] / 2.0}]]
+    route $first centre $box
+    set down [field [concat [nets_of $units down] $well] down]
+    set cursor [expr {[lindex $box 1] - $down - 1.0}]
+}
+
+# MIM row under the device rows, caps {x top bottom size} with their tops
+# aligned, and a metal2 track per net joined to the spines
+proc mim_row {caps extra} {
+    global terminals crossings cursor
+    set nets [lsort -unique [concat [lmap cap $caps {lindex $cap 1}] [lmap cap $caps {lindex $cap 2}] $extra]]
+    set ylow [expr {$cursor - 0.5 - 0.8 * ([llength $nets] - 1)}]
+    set first [llength $terminals]
+    set lowest $ylow
+    foreach cap $caps {
+        lassign $cap xc top bottom size
+        set half [expr {$size / 2.0}]
+        set yc [expr {$ylow - 3.0 - $half}]
+        set lowest [expr {min($lowest, $yc - $half)}]
+        box [format %.3fum $xc] [format %.3fum $yc] [format %.3fum $xc] [format %.3fum $yc]
+        getcell [mim $size] child 0 0
+
+        # Top plate up on metal4, clear of the plate before it drops to metal3
+        rect metal4 [expr {$xc - 1.0}] [expr {$yc + $half - 0.5}] [expr {$xc - 0.4}] [expr {$yc + $half + 2.1}]
+        via3 [expr {$xc - 0.7}] [expr {$yc + $half + 1.8}]
+        lappend terminals [list $top [expr {$xc - 0.7}] [expr {$yc + $half + 1.8}] capital]
+
+        # Bottom plate out of its right side, then up on metal3
+        rect metal3 [expr {$xc + $half + 0.9}] [expr {$yc - 0.5}] [expr {$xc + $half + 1.85}] [expr {$yc + 0.5}]
+        lappend terminals [list $bottom [expr {$xc + $half + 1.6}] $yc capital]
+    }
+    set k 0
+    set own [lrange $terminals $first end]
+    foreach net $nets {
+        set y [expr {$cursor - 0.5 - 0.8 * $k}]
+        set xs {}
+        foreach t $own {
+            lassign $t n x ty
+            if {$n ne $net} continue
+            rect metal3 [expr {$x - 0.25}] $ty [expr {$x + 0.25}] $y
+            via2 $x $y
+            lappend xs $x
+        }
+        foreach s {left right} {
+            set sx [spine_x $net $s]
+            if {$sx ne ""} {lappend xs $sx; lappend crossings [list $net $s $sx $y]}
+        }
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.15}]
+        incr k
+    }
+    set cursor [expr {$lowest - 2.0}]
+}
+
+# Square MIM of a given side
+proc mim {size} {
+    global shapes
+    set cell cap_[string map {. p} ${size}x$size]
+    if {[dict exists $shapes $cell]} {return $cell}
+    load $cell -force
+    edit
+    box 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
+    save $cell
+    dict set shapes $cell {}
+    return $cell
+}
+
+# Spines with a via at every track they serve, ports labelled on their
+# spines, and the cell written out
+proc finish {cell ports} {
+    global crossings root folder
+    set ends [dict create]
+    foreach crossing $crossings {
+        lassign $crossing net side x y
+        via2 $x $y
+        set key [list $net $side $x]
+        if {[dict exists $ends $key]} {
+            lassign [dict get $ends $key] y0 y1
+            dict set ends $key [list [expr {min($y0, $y)}] [expr {max($y1, $y)}]]
+        } else {
+            dict set ends $key [list $y $y]
+        }
+    }
+    dict for {key span} $ends {
+        lassign $key net side x
+        lassign $span y0 y1
+        rect metal3 [expr {$x - 0.2}] [expr {$y0 - 0.25}] [expr {$x + 0.2}] [expr {$y1 + 0.25}]
+    }
+    foreach {net side} $ports {
+        set x [spine_x $net $side]
+        if {$x eq ""} {error "port $net has no spine on the $side"}
+        lassign [dict get $ends [list $net $side $x]] y0 y1
+        box [format %.3fum [expr {$x - 0.2}]] [format %.3fum $y1] [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$y1 + 0.25}]]
+        label $net c metal3
+    }
+    select top cell
+    save $cell
+    set out [file join $root $folder $cell.gds]
+    gds write $out
+    select clear
+    puts "wrote $out"
+}
 # Devices
 set cascode [nfet_hv 5 0.5 2]
 set input [nfet_lv 5 0.5 2]
@@ -266,11 +427,7 @@ set pull [pfet_hv 0.42 20 1]
 set pull_end [pfet_hv 0.42 2 1]
 foreach w {8 1 16 7 14} {set thin_p($w) [pfet_lv $w 0.15 1]}
 foreach w {8 1 5 6} {set thin_n($w) [nfet_lv $w 0.15 1]}
-load cap_6x6 -force
-edit
-box 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 6 l 6}]
-save cap_6x6
+mim 6
 
 # Rows of one channel, listed from the axis outwards
 proc channel {c} {
@@ -302,36 +459,22 @@ set logic_n [list p vss [list \
     [list $thin_n(6) {n3a hs_rqb} pwm] [list $thin_n(6) {vss n3a} run] [list $thin_n(1) {vss vss} vss]]]
 
 # Top cell
-load level_shifter -force
-edit
+begin level_shifter {hs_p hs_n xhp xhn hs_rq hs_rqb vss vdd vdrv hold pwm run pwm_b run_b n2a n2c n3a n3c} \
+    {ls_p ls_n xlp xln ls_rq ls_rqb vss vdd vdrv hold}
 set xaxis [expr {[llength $spine_right] * 1.2 + 1.5}]
 set gap 0.6
-set cursor 0
 
 # Channels, mirrored about the axis
 foreach left [channel h] right [channel l] {
     lassign $left kind well units_left
     lassign $right kind well units_right
-    set up [expr {max([field [nets_of $units_left up] up], [field [nets_of $units_right up] up])}]
-    set first [llength $terminals]
-    set box [row [expr {$cursor - $up}] $units_left $gap $kind $well 0 [expr {-$xaxis}]]
-    route $first left $box
-    set first [llength $terminals]
-    set box [row [expr {$cursor - $up}] $units_right $gap $kind $well 1 $xaxis]
-    route $first right $box
-    set down [expr {max([field [concat [nets_of $units_left down] $well] down], [field [concat [nets_of $units_right down] $well] down])}]
-    set cursor [expr {[lindex $box 1] - $down - 1.0}]
+    row_pair $kind $well $units_left $units_right $gap $xaxis
 }
 
 # Input logic and detector, centred on the axis
 foreach group [list $logic_p $logic_n $detector_p $detector_n] {
     lassign $group kind well units
-    set up [field [nets_of $units up] up]
-    set first [llength $terminals]
-    set box [row [expr {$cursor - $up}] $units $gap $kind $well 0 [expr {[row_width $units $gap] / 2.0}]]
-    route $first centre $box
-    set down [field [concat [nets_of $units down] $well] down]
-    set cursor [expr {[lindex $box 1] - $down - 1.0}]
+    row_centre $kind $well $units $gap
 }
 
 # Capacitors on the thin drains, and the hold capacitor beside them
@@ -339,85 +482,272 @@ set caps {}
 set pitch 11.0
 set x [expr {-$xaxis - 2.0 - $pitch / 2.0}]
 foreach net {xhp xhn hold} bottom {vss vss vdrv} {
-    lappend caps [list $x $net $bottom]
+    lappend caps [list $x $net $bottom 6]
     set x [expr {$x - $pitch}]
 }
 set x [expr {$xaxis + 2.0 + $pitch / 2.0}]
 foreach net {xlp xln} {
-    lappend caps [list $x $net vss]
+    lappend caps [list $x $net vss 6]
     set x [expr {$x + $pitch}]
 }
-set nets [lsort -unique [concat [lmap cap $caps {lindex $cap 1}] [lmap cap $caps {lindex $cap 2}]]]
-set ylow [expr {$cursor - 0.5 - 0.8 * ([llength $nets] - 1)}]
-set yc [expr {$ylow - 6.0}]
-set first [llength $terminals]
-foreach cap $caps {
-    lassign $cap xc top bottom
-    box [format %.3fum $xc] [format %.3fum $yc] [format %.3fum $xc] [format %.3fum $yc]
-    getcell cap_6x6 child 0 0
+mim_row $caps {}
+finish level_shifter {pwm left run left hs_p left hs_n left ls_p right ls_n right vdd left vdrv left vss left}
 
-    # Top plate up on metal4, clear of the plate before it drops to metal3
-    rect metal4 [expr {$xc - 1.0}] [expr {$yc + 2.5}] [expr {$xc - 0.4}] [expr {$yc + 5.1}]
-    via3 [expr {$xc - 0.7}] [expr {$yc + 4.8}]
-    lappend terminals [list $top [expr {$xc - 0.7}] [expr {$yc + 4.8}] capital]
+# Dead-time generator
 
-    # Bottom plate out of its right side, then up on metal3
-    rect metal3 [expr {$xc + 3.9}] [expr {$yc - 0.5}] [expr {$xc + 4.85}] [expr {$yc + 0.5}]
-    lappend terminals [list $bottom [expr {$xc + 4.6}] [expr {$yc}] capital]
+# Read the schematic's devices: model, nets, W and L
+proc read_netlist {path cell} {
+    set file [open $path]
+    set text [string map {"\n+" " "} [read $file]]
+    close $file
+    set devices [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp "^\\.subckt $cell " $line]} {set inside 1; continue}
+        if {[string match .ends* $line]} {set inside 0}
+        if {!$inside || ![string match X* $line]} continue
+        set nets {}
+        set params [dict create w 0 l 0 m 1 mult 1 nf 1 mf 1]
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } elseif {[string match sky130_* $word]} {
+                set model $word
+            } else {
+                lappend nets $word
+            }
+        }
+        foreach key {m mult nf mf} {
+            if {[dict get $params $key] != 1} {error "[lindex $line 0]: $key is not 1"}
+        }
+        dict set devices [string range [lindex $line 0] 1 end] \
+            [dict create model $model nets $nets w [dict get $params w] l [dict get $params l]]
+    }
+    return $devices
+}
+
+# Row unit of one device, split into fingers of at most 6 um on a 10 nm grid
+proc unit {name} {
+    global devices placed
+    if {![dict exists $devices $name]} {error "no device $name in the schematic"}
+    if {[dict exists $placed $name]} {error "$name is placed twice"}
+    dict set placed $name 1
+    set device [dict get $devices $name]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    switch -glob [dict get $device model] {
+        *res_high_po* {
+            lassign [dict get $device nets] a b
+            return [list [resistor $w $l] [list $a $b] {}]
+        }
+        *nfet_g5v0d10v5 {set draw nfet_hv}
+        *pfet_g5v0d10v5 {set draw pfet_hv}
+        default {error "$name: no drawing for [dict get $device model]"}
+    }
+    lassign [dict get $device nets] d g s
+    set nf [expr {int(ceil($w / 6.0 - 1e-9))}]
+    while {abs($w * 100.0 / $nf - round($w * 100.0 / $nf)) > 1e-6} {incr nf}
+    set cell [$draw [format %g [expr {$w / double($nf)}]] $l $nf]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend columns [expr {$k % 2 ? $d : $s}]}
+    return [list $cell $columns $g]
+}
+
+proc resistor {w l} {
+    if {$w != 0.35} {error "only 0.35 um res_high_po is drawn"}
+    set cell rhp_[string map {. p} ${w}_$l]
+    device $cell sky130_fd_pr__res_high_po_0p35 [list l $l guard 0]
+    return $cell
+}
+
+# Units of a row plan, with a dummy of the row's own kind at each end
+proc units {plan dummy} {
+    set units [list $dummy]
+    foreach name $plan {lappend units [unit $name]}
+    lappend units $dummy
+    return $units
+}
+
+# Devices of a kind that no plan has placed, in schematic order, cut into
+# rows of about equal width
+proc leftover {pattern dummy gap limit} {
+    global devices placed shapes
+    set names {}
+    dict for {name device} $devices {
+        if {![dict exists $placed $name] && [string match $pattern [dict get $device model]]} {lappend names $name}
+    }
+    set units [lmap name $names {unit $name}]
+    set count [expr {int(ceil([row_width $units $gap] / $limit))}]
+    set share [expr {[row_width $units $gap] / max($count, 1)}]
+    set rows {}
+    set current {}
+    foreach unit $units {
+        if {[llength $current] && [row_width [concat $current [list $unit]] $gap] > $share + 2.0} {
+            lappend rows [concat [list $dummy] $current [list $dummy]]
+            set current {}
+        }
+        lappend current $unit
+    }
+    if {[llength $current]} {lappend rows [concat [list $dummy] $current [list $dummy]]}
+    return $rows
+}
+
+set devices [read_netlist $netlist dead_time]
+set placed [dict create]
+
+# Side rows from the axis outwards, @ standing for the side (h or l). The
+# two sides are mirror images; what only one side has sits at the outer end.
+set side_plan {
+    {mvn vdrv {MO2@ MO1@ MO5@ MST@ MPen@ MPoe@}}
+    {mvn vdrv {MP@dn MD@ ME@ MF@ MP@nb MP@pb MP@lsa MP@lsb MP@lra MP@lrb}}
+    {mvp vss {MO3@ MO4@ MO7@ MO6@ MN@dn MNen@ MA@ MB@ MC@ MN@nb MN@pb MN@lsa MN@lsb MN@lra MN@lrb}}
+    {p vss {R@}}
+}
+set side_only {
+    h {{MK1h MK2h MPhon} {} {MK3h MNhon} {}}
+    l {{MPlx1 MPlx2} {} {MNlx1 MNlx2} {}}
+}
+
+# Matched mirrors of the correction timer, one row each, units around
+# their diode
+set mirror_plan {
+    {mvn vdrv {MCU0 MPD MCU1 MBP MCU2} {4 2}}
+    {mvp vss {MDU0 MDU1 MDU2 MDU3 MND MBN MDU4 MDU5 MDU6} {2 2}}
+}
+
+# MIMs from the axis outwards, delay capacitors next to it
+set mim_left {Ch CT CSG}
+set mim_right {Cl CSW CBP}
+
+# Device cells, all drawn before the top cell
+set dummy_p [list [pfet_hv 2 0.5 1] {vdrv vdrv} vdrv]
+set dummy_n [list [nfet_hv 2 0.5 1] {vss vss} vss]
+set dummy_r [list [resistor 0.35 1] {vss vss} {}]
+set dummies [dict create mvn $dummy_p mvp $dummy_n p $dummy_r]
+set pairs {}
+foreach plan $side_plan k {0 1 2 3} {
+    lassign $plan kind well names
+    set both {}
+    foreach side {h l} {
+        set list [concat [string map [list @ $side] $names] [lindex [dict get $side_only $side] $k]]
+        lappend both [units $list [dict get $dummies $kind]]
+    }
+    lappend pairs [list $kind $well {*}$both]
+}
+set centre {}
+foreach plan $mirror_plan {
+    lassign $plan kind well names size
+    set model [expr {$kind eq "mvn" ? [pfet_hv {*}$size 1] : [nfet_hv {*}$size 1]}]
+    lappend centre [list $kind $well [units $names [list $model [list $well $well] $well]]]
+}
+set gap 0.6
+foreach row [leftover *pfet* $dummy_p $gap 90.0] {lappend centre [list mvn vdrv $row]}
+foreach row [leftover *nfet* $dummy_n $gap 90.0] {lappend centre [list mvp vss $row]}
+set sizes {}
+dict for {name device} $devices {
+    if {[string match *cap_mim* [dict get $device model]]} {
+        if {[dict get $device w] != [dict get $device l]} {error "$name is not square"}
+        if {$name ni [concat $mim_left $mim_right]} {error "$name has no place in the MIM row"}
+        lappend sizes [mim [dict get $device w]]
+    }
+}
+dict for {name device} $devices {
+    if {![dict exists $placed $name] && ![string match *cap_mim* [dict get $device model]]} {error "$name is not placed"}
+}
+
+# Tracks each net takes: (row, direction) pairs, and the sides it reaches
+set ports {hs_p hs_n ls_p ls_n vbp vbn hs_on ls_on sw gl vdrv vss}
+set tracks [dict create]
+set reach [dict create]
+proc uses {row side units well} {
+    global tracks reach
+    foreach direction {up down} {
+        set nets [nets_of $units $direction]
+        if {$direction eq "down"} {lappend nets $well}
+        foreach net $nets {
+            dict lappend tracks $net $row.$direction
+            dict lappend reach $net $side
+        }
+    }
 }
 set k 0
-set own [lrange $terminals $first end]
-foreach net $nets {
-    set y [expr {$cursor - 0.5 - 0.8 * $k}]
-    set xs {}
-    foreach t $own {
-        lassign $t n x ty
-        if {$n ne $net} continue
-        rect metal3 [expr {$x - 0.25}] $ty [expr {$x + 0.25}] $y
-        via2 $x $y
-        lappend xs $x
-    }
-    foreach s {left right} {
-        set sx [spine_x $net $s]
-        if {$sx ne ""} {lappend xs $sx; lappend crossings [list $net $s $sx $y]}
-    }
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.15}]
-    incr k
+foreach pair $pairs {
+    lassign $pair kind well left right
+    uses [incr k] left $left $well
+    uses [incr k] right $right $well
 }
-set cursor [expr {$yc - 5.0}]
+foreach row $centre {
+    lassign $row kind well units
+    uses [incr k] centre $units $well
+}
+incr k
+foreach list [list $mim_left $mim_right] side {left right} {
+    foreach name $list {
+        foreach net [dict get $devices $name nets] {
+            dict lappend tracks $net $k.mim
+            dict lappend reach $net $side
+        }
+    }
+}
+dict lappend reach vss left right
 
-# Spines with a via at every track they serve
-set ends [dict create]
-foreach crossing $crossings {
-    lassign $crossing net side x y
-    via2 $x $y
-    set key [list $net $side $x]
-    if {[dict exists $ends $key]} {
-        lassign [dict get $ends $key] y0 y1
-        dict set ends $key [list [expr {min($y0, $y)}] [expr {max($y1, $y)}]]
+# Spines for nets with more than one track and for ports. Nets of the
+# centre rows alone go to the shorter side.
+set left {}
+set right {}
+set bridges {}
+dict for {net list} $tracks {
+    if {[llength [lsort -unique $list]] < 2 && $net ni $ports} continue
+    set sides [lsort -unique [dict get $reach $net]]
+    if {"left" in $sides} {lappend left $net}
+    if {"right" in $sides} {lappend right $net}
+    if {"left" in $sides && "right" in $sides && "centre" ni $sides} {lappend bridges $net}
+    if {"left" ni $sides && "right" ni $sides} {
+        if {[llength $left] <= [llength $right]} {lappend left $net} else {lappend right $net}
+    }
+}
+
+# MIM positions, packed outwards from the axis
+set xaxis [expr {max([llength $left], [llength $right]) * 1.2 + 1.5}]
+set caps {}
+set x [expr {-$xaxis - 2.0}]
+foreach name [concat $mim_left dummy] {
+    if {$name eq "dummy"} {
+        set size [dict get $devices [lindex $mim_left end] w]
+        set nets {vss vss}
     } else {
-        dict set ends $key [list $y $y]
+        set size [dict get $devices $name w]
+        set nets [dict get $devices $name nets]
     }
+    set xc [expr {$x - $size / 2.0 - 1.85}]
+    lappend caps [list $xc {*}$nets $size]
+    set x [expr {$xc - $size / 2.0 - 0.93 - 1.5}]
 }
-dict for {key span} $ends {
-    lassign $key net side x
-    lassign $span y0 y1
-    rect metal3 [expr {$x - 0.2}] [expr {$y0 - 0.25}] [expr {$x + 0.2}] [expr {$y1 + 0.25}]
+set x [expr {$xaxis + 2.0}]
+foreach name [concat $mim_right dummy] {
+    if {$name eq "dummy"} {
+        set size [dict get $devices [lindex $mim_right end] w]
+        set nets {vss vss}
+    } else {
+        set size [dict get $devices $name w]
+        set nets [dict get $devices $name nets]
+    }
+    set xc [expr {$x + $size / 2.0 + 0.93}]
+    lappend caps [list $xc {*}$nets $size]
+    set x [expr {$xc + $size / 2.0 + 1.85 + 1.5}]
 }
 
-# Ports labelled on their spines
-foreach {net side} {pwm left run left hs_p left hs_n left ls_p right ls_n right vdd left vdrv left vss left} {
-    set key [list $net $side [spine_x $net $side]]
-    lassign [dict get $ends $key] y0 y1
-    set x [spine_x $net $side]
-    box [format %.3fum [expr {$x - 0.2}]] [format %.3fum $y1] [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$y1 + 0.25}]]
-    label $net c metal3
+# Top cell
+begin dead_time $left $right
+foreach pair $pairs {
+    lassign $pair kind well units_left units_right
+    row_pair $kind $well $units_left $units_right $gap $xaxis
 }
+foreach row $centre {
+    lassign $row kind well units
+    row_centre $kind $well $units $gap
+}
+mim_row $caps $bridges
+finish dead_time [concat {*}[lmap net $ports {list $net [expr {$net in $left ? "left" : "right"}]}]]
 
-# Write the layout
-select top cell
-save level_shifter
-cd $root
-gds write $out
-puts "wrote $out"
 quit -noprompt
