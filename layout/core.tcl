@@ -216,14 +216,25 @@ proc row_width {units gap} {
     return $width
 }
 
-# Spines on metal3, one per net and side of the axis
+# Spines on metal3, one per net and side of the axis, in slots from the
+# axis outwards; nets that share a slot never share a height
 proc spine_x {net side} {
     global spine_left spine_right
-    set list [expr {$side eq "left" ? $spine_left : $spine_right}]
-    set k [lsearch -exact $list $net]
-    if {$k < 0} {return ""}
+    set slots [expr {$side eq "left" ? $spine_left : $spine_right}]
+    set k 0
+    while {$k < [llength $slots] && $net ni [lindex $slots $k]} {incr k}
+    if {$k == [llength $slots]} {return ""}
     set x [expr {1.0 + 1.2 * $k}]
     return [expr {$side eq "left" ? -$x : $x}]
+}
+
+# Spines that a row's track joins. With one_side set, a centre row joins
+# only one spine of a net that has two, so that the other stays short.
+proc sides {net side} {
+    global one_side
+    if {$side ne "centre"} {return [list $side]}
+    if {$one_side && [spine_x $net left] ne ""} {return left}
+    return {left right}
 }
 
 # Tracks on metal2 above and below a row, with stubs and vias to its terminals
@@ -254,7 +265,7 @@ proc route {first side box} {
                 via1 $x $y
                 lappend xs $x
             }
-            foreach s [expr {$side eq "centre" ? {left right} : [list $side]}] {
+            foreach s [sides $net $side] {
                 set sx [spine_x $net $s]
                 if {$sx ne ""} {
                     lappend xs $sx
@@ -285,8 +296,9 @@ proc nets_of {units direction} {
 
 
 # Start a top cell with empty terminal and crossing lists
-proc begin {cell left right} {
-    global terminals crossings spine_left spine_right cursor
+proc begin {cell left right {single 0}} {
+    global terminals crossings spine_left spine_right cursor one_side
+    set one_side $single
     set terminals {}
     set crossings {}
     set spine_left $left
@@ -615,9 +627,16 @@ set mirror_plan {
     {mvp vss {MDU0 MDU1 MDU2 MDU3 MND MBN MDU4 MDU5 MDU6} {2 2}}
 }
 
-# MIMs from the axis outwards, delay capacitors next to it
-set mim_left {Ch CT CSG}
-set mim_right {Cl CSW CBP}
+# Sense devices of sw, in the last rows above the divider's MIMs
+set sense_plan {
+    {mvn vdrv {MPswb}}
+    {mvp vss {MNswb MNswr}}
+}
+
+# MIMs from the axis outwards: the delay capacitors under the sides, the
+# timer's under the last rows
+set mim_sides {{Ch} {Cl}}
+set mim_timer {{CSG CT} {CSW CBP}}
 
 # Device cells, all drawn before the top cell
 set dummy_p [list [pfet_hv 2 0.5 1] {vdrv vdrv} vdrv]
@@ -640,14 +659,20 @@ foreach plan $mirror_plan {
     set model [expr {$kind eq "mvn" ? [pfet_hv {*}$size 1] : [nfet_hv {*}$size 1]}]
     lappend centre [list $kind $well [units $names [list $model [list $well $well] $well]]]
 }
+set sense {}
+foreach plan $sense_plan {
+    lassign $plan kind well names
+    lappend sense [list $kind $well [units $names [dict get $dummies $kind]]]
+}
 set gap 0.6
 foreach row [leftover *pfet* $dummy_p $gap 90.0] {lappend centre [list mvn vdrv $row]}
 foreach row [leftover *nfet* $dummy_n $gap 90.0] {lappend centre [list mvp vss $row]}
+lappend centre {*}$sense
 set sizes {}
 dict for {name device} $devices {
     if {[string match *cap_mim* [dict get $device model]]} {
         if {[dict get $device w] != [dict get $device l]} {error "$name is not square"}
-        if {$name ni [concat $mim_left $mim_right]} {error "$name has no place in the MIM row"}
+        if {$name ni [concat {*}$mim_sides {*}$mim_timer]} {error "$name has no place in the MIM rows"}
         lappend sizes [mim [dict get $device w]]
     }
 }
@@ -680,74 +705,100 @@ foreach row $centre {
     lassign $row kind well units
     uses [incr k] centre $units $well
 }
-incr k
-foreach list [list $mim_left $mim_right] side {left right} {
-    foreach name $list {
-        foreach net [dict get $devices $name nets] {
-            dict lappend tracks $net $k.mim
-            dict lappend reach $net $side
+foreach plan [list $mim_sides $mim_timer] reaches {{left right} {centre centre}} {
+    incr k
+    foreach list $plan side $reaches {
+        foreach name $list {
+            foreach net [dict get $devices $name nets] {
+                dict lappend tracks $net $k.mim
+                dict lappend reach $net $side
+            }
         }
     }
 }
 dict lappend reach vss left right
 
-# Spines for nets with more than one track and for ports. Nets of the
-# centre rows alone go to the shorter side.
+# Spines for nets with more than one track and for ports. Spines of the
+# centre rows alone reuse the slots of spines that end above those rows,
+# alternating between the sides.
 set left {}
 set right {}
 set bridges {}
+set middle {}
 dict for {net list} $tracks {
     if {[llength [lsort -unique $list]] < 2 && $net ni $ports} continue
     set sides [lsort -unique [dict get $reach $net]]
-    if {"left" in $sides} {lappend left $net}
-    if {"right" in $sides} {lappend right $net}
-    if {"left" in $sides && "right" in $sides && "centre" ni $sides} {lappend bridges $net}
-    if {"left" ni $sides && "right" ni $sides} {
-        if {[llength $left] <= [llength $right]} {lappend left $net} else {lappend right $net}
-    }
+    if {"left" in $sides} {lappend left [list $net]}
+    if {"right" in $sides} {lappend right [list $net]}
+    if {"left" in $sides && "right" in $sides} {lappend bridges $net}
+    if {"left" ni $sides && "right" ni $sides} {lappend middle $net}
 }
-
-# MIM positions, packed outwards from the axis
 set xaxis [expr {max([llength $left], [llength $right]) * 1.2 + 1.5}]
-set caps {}
-set x [expr {-$xaxis - 2.0}]
-foreach name [concat $mim_left dummy] {
-    if {$name eq "dummy"} {
-        set size [dict get $devices [lindex $mim_left end] w]
-        set nets {vss vss}
-    } else {
-        set size [dict get $devices $name w]
-        set nets [dict get $devices $name nets]
+set free [dict create left {} right {}]
+foreach side {left right} {
+    set k 0
+    foreach slot [set $side] {
+        if {"centre" ni [dict get $reach [lindex $slot 0]]} {dict lappend free $side $k}
+        incr k
     }
-    set xc [expr {$x - $size / 2.0 - 1.85}]
-    lappend caps [list $xc {*}$nets $size]
-    set x [expr {$xc - $size / 2.0 - 0.93 - 1.5}]
 }
-set x [expr {$xaxis + 2.0}]
-foreach name [concat $mim_right dummy] {
-    if {$name eq "dummy"} {
-        set size [dict get $devices [lindex $mim_right end] w]
-        set nets {vss vss}
+set side left
+foreach net $middle {
+    set slots [dict get $free $side]
+    if {[llength $slots]} {
+        set k [lindex $slots 0]
+        dict set free $side [lrange $slots 1 end]
+        lset $side $k [concat [lindex [set $side] $k] $net]
     } else {
-        set size [dict get $devices $name w]
-        set nets [dict get $devices $name nets]
+        lappend $side [list $net]
     }
-    set xc [expr {$x + $size / 2.0 + 0.93}]
-    lappend caps [list $xc {*}$nets $size]
-    set x [expr {$xc + $size / 2.0 + 1.85 + 1.5}]
+    set side [expr {$side eq "left" ? "right" : "left"}]
+}
+set xouter [expr {max([llength $left], [llength $right]) * 1.2 + 1.5}]
+
+# MIM positions, packed outwards from xstart, a dummy at each end
+proc places {plan xstart} {
+    global devices
+    set caps {}
+    foreach names $plan direction {-1 1} {
+        set x [expr {$direction * ($xstart + 2.0)}]
+        foreach name [concat $names dummy] {
+            if {$name eq "dummy"} {
+                set size [dict get $devices [lindex $names end] w]
+                set nets {vss vss}
+            } else {
+                set size [dict get $devices $name w]
+                set nets [dict get $devices $name nets]
+            }
+            if {$direction < 0} {
+                set xc [expr {$x - $size / 2.0 - 1.85}]
+                set x [expr {$xc - $size / 2.0 - 0.93 - 1.5}]
+            } else {
+                set xc [expr {$x + $size / 2.0 + 0.93}]
+                set x [expr {$xc + $size / 2.0 + 1.85 + 1.5}]
+            }
+            lappend caps [list $xc {*}$nets $size]
+        }
+    }
+    return $caps
 }
 
 # Top cell
-begin dead_time $left $right
+begin dead_time $left $right 1
 foreach pair $pairs {
     lassign $pair kind well units_left units_right
     row_pair $kind $well $units_left $units_right $gap $xaxis
 }
+
+# Delay MIMs, and the bridges between the two spines of a net
+mim_row [places $mim_sides $xaxis] $bridges
+
+# Correction timer centred on the axis
 foreach row $centre {
     lassign $row kind well units
     row_centre $kind $well $units $gap
 }
-mim_row $caps $bridges
-finish dead_time [concat {*}[lmap net $ports {list $net [expr {$net in $left ? "left" : "right"}]}]]
+mim_row [places $mim_timer $xouter] {}
+finish dead_time [concat {*}[lmap net $ports {list $net [expr {[spine_x $net left] ne "" ? "left" : "right"}]}]]
 
 quit -noprompt
