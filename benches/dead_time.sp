@@ -4,6 +4,12 @@ Dead-time generator edge bench
 * shifter's rails, the bias cell's vbp and vbn, the buffers' inputs on
 * hs_on and ls_on, and gl and sw from the real power stage with its coil.
 .param clocks=13 duty=0.5
+
+* The duty bench runs the transient in its own control block, so the
+* vectors measured here are saved ahead of it, and nothing is run again.
+.control
+save v(xdut.hs_p) v(xdut.ls_p) v(xdut.hs_on) v(xdut.ls_on)
+.endc
 .include benches/duty.inc
 
 * blocks around the core, from their schematics
@@ -18,10 +24,6 @@ Dead-time generator edge bench
 .csparam tstart={tstart}
 
 .control
-set num_threads=1
-save v(xdut.hs_p) v(xdut.ls_p) v(xdut.hs_on) v(xdut.ls_on) v(xdut.gh) v(xdut.gl)
-run
-
 * Turn-off: the true rail falls, then the side's output falls
 meas tran hs_p_fall when v(xdut.hs_p)=$&vdrv_half fall=1 td=$&tstart
 meas tran hs_on_fall when v(xdut.hs_on)=$&vdrv_half fall=1 td=hs_p_fall

@@ -627,16 +627,17 @@ set mirror_plan {
     {mvp vss {MDU0 MDU1 MDU2 MDU3 MND MBN MDU4 MDU5 MDU6} {2 2}}
 }
 
-# Sense devices of sw, in the last rows above the divider's MIMs
+# Devices on the timer capacitor and the sw divider, in the last rows
+# right above their MIMs, so that both nodes stay short
 set sense_plan {
-    {mvn vdrv {MPswb}}
-    {mvp vss {MNswb MNswr}}
+    {mvn vdrv {MPswb MPct MCS MPcmp MPovb}}
+    {mvp vss {MNswb MNswr MDS MNcmp MNovb}}
 }
 
 # MIMs from the axis outwards: the delay capacitors under the sides, the
 # timer's under the last rows
 set mim_sides {{Ch} {Cl}}
-set mim_timer {{CSG CT} {CSW CBP}}
+set mim_timer {{CSG CSW} {CT CBP}}
 
 # Device cells, all drawn before the top cell
 set dummy_p [list [pfet_hv 2 0.5 1] {vdrv vdrv} vdrv]
