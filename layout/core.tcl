@@ -309,14 +309,14 @@ proc begin {cell left right {single 0}} {
 }
 
 # Two rows mirrored about the axis, side by side
-proc row_pair {kind well left right gap xaxis} {
+proc row_pair {kind well left right gap xaxis {shift {0 0}}} {
     global terminals cursor
     set up [expr {max([field [nets_of $left up] up], [field [nets_of $right up] up])}]
     set first [llength $terminals]
-    set box [row [expr {$cursor - $up}] $left $gap $kind $well 0 [expr {-$xaxis}]]
+    set box [row [expr {$cursor - $up}] $left $gap $kind $well 0 [expr {-$xaxis - [lindex $shift 0]}]]
     route $first left $box
     set first [llength $terminals]
-    set box [row [expr {$cursor - $up}] $right $gap $kind $well 1 $xaxis]
+    set box [row [expr {$cursor - $up}] $right $gap $kind $well 1 [expr {$xaxis + [lindex $shift 1]}]]
     route $first right $box
     set down [expr {max([field [concat [nets_of $left down] $well] down], [field [concat [nets_of $right down] $well] down])}]
     set cursor [expr {[lindex $box 1] - $down - 1.0}]
@@ -608,7 +608,9 @@ set devices [read_netlist $netlist dead_time]
 set placed [dict create]
 
 # Side rows from the axis outwards, @ standing for the side (h or l). The
-# two sides are mirror images; what only one side has sits at the outer end.
+# two sides are mirror images. What only one side has sits next to the
+# axis, to keep the weak lag inverters' nets short, and the side with the
+# narrower group moves out so that the shared devices still mirror.
 set side_plan {
     {mvn vdrv {MO2@ MO1@ MO5@ MST@ MPen@ MPoe@}}
     {mvn vdrv {MP@dn MD@ ME@ MF@ MP@nb MP@pb MP@lsa MP@lsb MP@lra MP@lrb}}
@@ -644,15 +646,20 @@ set dummy_p [list [pfet_hv 2 0.5 1] {vdrv vdrv} vdrv]
 set dummy_n [list [nfet_hv 2 0.5 1] {vss vss} vss]
 set dummy_r [list [resistor 0.35 1] {vss vss} {}]
 set dummies [dict create mvn $dummy_p mvp $dummy_n p $dummy_r]
+set gap 0.6
 set pairs {}
 foreach plan $side_plan k {0 1 2 3} {
     lassign $plan kind well names
     set both {}
+    set widths {}
     foreach side {h l} {
-        set list [concat [string map [list @ $side] $names] [lindex [dict get $side_only $side] $k]]
-        lappend both [units $list [dict get $dummies $kind]]
+        set own [lmap name [lindex [dict get $side_only $side] $k] {unit $name}]
+        lappend widths [row_width $own $gap]
+        set shared [lmap name [string map [list @ $side] $names] {unit $name}]
+        lappend both [concat [list [dict get $dummies $kind]] $own $shared [list [dict get $dummies $kind]]]
     }
-    lappend pairs [list $kind $well {*}$both]
+    set widest [tcl::mathfunc::max {*}$widths]
+    lappend pairs [list $kind $well {*}$both [lmap width $widths {expr {$widest - $width}}]]
 }
 set centre {}
 foreach plan $mirror_plan {
@@ -665,7 +672,6 @@ foreach plan $sense_plan {
     lassign $plan kind well names
     lappend sense [list $kind $well [units $names [dict get $dummies $kind]]]
 }
-set gap 0.6
 foreach row [leftover *pfet* $dummy_p $gap 90.0] {lappend centre [list mvn vdrv $row]}
 foreach row [leftover *nfet* $dummy_n $gap 90.0] {lappend centre [list mvp vss $row]}
 lappend centre {*}$sense
@@ -698,7 +704,7 @@ proc uses {row side units well} {
 }
 set k 0
 foreach pair $pairs {
-    lassign $pair kind well left right
+    lassign $pair kind well left right shift
     uses [incr k] left $left $well
     uses [incr k] right $right $well
 }
@@ -787,8 +793,8 @@ proc places {plan xstart} {
 # Top cell
 begin dead_time $left $right 1
 foreach pair $pairs {
-    lassign $pair kind well units_left units_right
-    row_pair $kind $well $units_left $units_right $gap $xaxis
+    lassign $pair kind well units_left units_right shift
+    row_pair $kind $well $units_left $units_right $gap $xaxis $shift
 }
 
 # Delay MIMs, and the bridges between the two spines of a net
