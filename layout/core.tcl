@@ -224,7 +224,7 @@ proc spine_x {net side} {
     set k 0
     while {$k < [llength $slots] && $net ni [lindex $slots $k]} {incr k}
     if {$k == [llength $slots]} {return ""}
-    set x [expr {1.0 + 1.2 * $k}]
+    set x [expr {1.0 + $::spine_pitch * $k}]
     return [expr {$side eq "left" ? -$x : $x}]
 }
 
@@ -239,7 +239,7 @@ proc sides {net side} {
 
 # Tracks on metal2 above and below a row, with stubs and vias to its terminals
 proc field {nets direction} {
-    return [expr {[llength $nets] * 0.8 + 0.5}]
+    return [expr {[llength $nets] * $::track_pitch + 0.5}]
 }
 proc route {first side box} {
     global terminals crossings
@@ -253,9 +253,9 @@ proc route {first side box} {
         set k 0
         foreach net [lsort -unique $nets] {
             if {$direction eq "up"} {
-                set y [expr {$ry1 + 0.5 + 0.8 * $k}]
+                set y [expr {$ry1 + 0.5 + $::track_pitch * $k}]
             } else {
-                set y [expr {$ry0 - 0.5 - 0.8 * $k}]
+                set y [expr {$ry0 - 0.5 - $::track_pitch * $k}]
             }
             set xs {}
             foreach t $own {
@@ -338,7 +338,7 @@ proc row_centre {kind well units gap} {
 proc mim_row {caps extra} {
     global terminals crossings cursor
     set nets [lsort -unique [concat [lmap cap $caps {lindex $cap 1}] [lmap cap $caps {lindex $cap 2}] $extra]]
-    set ylow [expr {$cursor - 0.5 - 0.8 * ([llength $nets] - 1)}]
+    set ylow [expr {$cursor - 0.5 - $::track_pitch * ([llength $nets] - 1)}]
     set first [llength $terminals]
     set lowest $ylow
     foreach cap $caps {
@@ -361,7 +361,7 @@ proc mim_row {caps extra} {
     set k 0
     set own [lrange $terminals $first end]
     foreach net $nets {
-        set y [expr {$cursor - 0.5 - 0.8 * $k}]
+        set y [expr {$cursor - 0.5 - $::track_pitch * $k}]
         set xs {}
         foreach t $own {
             lassign $t n x ty
@@ -470,10 +470,12 @@ set logic_n [list p vss [list \
     [list $thin_n(1) {vss run_b} run] [list $thin_n(5) {vss hs_rq} pwm_b] [list $thin_n(5) {vss hs_rq} run_b] \
     [list $thin_n(6) {n3a hs_rqb} pwm] [list $thin_n(6) {vss n3a} run] [list $thin_n(1) {vss vss} vss]]]
 
-# Top cell
+# Top cell, on the first pitches of metal2 tracks and metal3 spines
+set track_pitch 0.8
+set spine_pitch 1.2
 begin level_shifter {hs_p hs_n xhp xhn hs_rq hs_rqb vss vdd vdrv hold pwm run pwm_b run_b n2a n2c n3a n3c} \
     {ls_p ls_n xlp xln ls_rq ls_rqb vss vdd vdrv hold}
-set xaxis [expr {[llength $spine_right] * 1.2 + 1.5}]
+set xaxis [expr {[llength $spine_right] * $spine_pitch + 1.5}]
 set gap 0.6
 
 # Channels, mirrored about the axis
@@ -604,6 +606,10 @@ proc leftover {pattern dummy gap limit} {
     return $rows
 }
 
+# Tighter tracks and spines than the level shifter's, because the timer's
+# weak nodes (t_clearb, l_rq1) lose their timing to wiring
+set track_pitch 0.6
+set spine_pitch 0.9
 set devices [read_netlist $netlist dead_time]
 set placed [dict create]
 
@@ -632,8 +638,8 @@ set mirror_plan {
 # Devices on the timer capacitor and the sw divider, in the last rows
 # right above their MIMs, so that both nodes stay short
 set sense_plan {
-    {mvn vdrv {MPswb MPct MCS MPcmp MPovb}}
-    {mvp vss {MNswb MNswr MDS MNcmp MNovb}}
+    {mvn vdrv {MPclra MPclrb MPclr MPzra MPzrb MPswb MPct MCS MPcmp MPovb}}
+    {mvp vss {MNclra MNclrb MNclr MNzra MNzrb MNswb MNswr MDS MNcmp MNovb}}
 }
 
 # MIMs from the axis outwards: the delay capacitors under the sides, the
@@ -672,8 +678,8 @@ foreach plan $sense_plan {
     lassign $plan kind well names
     lappend sense [list $kind $well [units $names [dict get $dummies $kind]]]
 }
-foreach row [leftover *pfet* $dummy_p $gap 90.0] {lappend centre [list mvn vdrv $row]}
-foreach row [leftover *nfet* $dummy_n $gap 90.0] {lappend centre [list mvp vss $row]}
+foreach row [leftover *pfet* $dummy_p $gap 50.0] {lappend centre [list mvn vdrv $row]}
+foreach row [leftover *nfet* $dummy_n $gap 50.0] {lappend centre [list mvp vss $row]}
 lappend centre {*}$sense
 set sizes {}
 dict for {name device} $devices {
@@ -740,7 +746,7 @@ dict for {net list} $tracks {
     if {"left" in $sides && "right" in $sides} {lappend bridges $net}
     if {"left" ni $sides && "right" ni $sides} {lappend middle $net}
 }
-set xaxis [expr {max([llength $left], [llength $right]) * 1.2 + 1.5}]
+set xaxis [expr {max([llength $left], [llength $right]) * $spine_pitch + 1.5}]
 set free [dict create left {} right {}]
 foreach side {left right} {
     set k 0
@@ -761,7 +767,7 @@ foreach net $middle {
     }
     set side [expr {$side eq "left" ? "right" : "left"}]
 }
-set xouter [expr {max([llength $left], [llength $right]) * 1.2 + 1.5}]
+set xouter [expr {max([llength $left], [llength $right]) * $spine_pitch + 1.5}]
 
 # MIM positions, packed outwards from xstart, a dummy at each end
 proc places {plan xstart} {
