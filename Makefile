@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 LINEARITY_DUTIES := 0.1,0.11,0.12,0.13,0.15,0.2,0.3,0.5,0.7,0.8,0.9
 LINEARITY_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 
-.PHONY: all views netlist coil synth layout typical test unit signoff pending steady linearity crossings clean
+.PHONY: all views netlist coil synth layout plot typical test unit signoff pending steady linearity crossings clean
 
 all: views typical
 
@@ -58,6 +58,13 @@ $(BUILD)/layout/level_shifter.gds $(BUILD)/layout/dead_time.gds &: layout/core.t
 	@for cell in level_shifter dead_time; do \
 	  test -s $(@D)/$$cell.gds || { echo "magic wrote no $(@D)/$$cell.gds"; cat $(@D)/core.log; exit 1; }; \
 	done
+
+# Picture of the drawn core for the documents, not part of the tests
+PYTHON_EXE ?= python3
+plot: doc/core.png
+
+doc/core.png: layout/plot.py $(BUILD)/layout/level_shifter.gds $(BUILD)/layout/dead_time.gds
+	$(PYTHON_EXE) layout/plot.py $@ $(BUILD)/layout/level_shifter.gds $(BUILD)/layout/dead_time.gds
 
 # Simulate the macro at the typical corner
 typical: views
