@@ -64,11 +64,10 @@ One powerup run takes about 3.7 s on one thread with its 1 ns step, and one shif
 
 layout/core.tcl draws level_shifter in Magic from the kit's device generators, and `make layout` writes build/layout/level_shifter.gds. The two channels are mirror images about a vertical axis. Each channel has a row of latch PMOS, a row of cascodes with the hold device and its load device at the two ends, and a row of thin input devices. The cascodes and the input devices of a channel are split into four 10 um units each and interdigitated (A B B A A B B A). Every device row ends in a dummy at both sides and sits in its own guard ring. The input logic and the detector rows lie below the channels, centred on the axis, with the high-side gates on the left and the low-side gates on the right, and the five MIMs sit in one row at the bottom. Nets run on metal2 tracks beside each row and join on metal3 spines next to the axis, high-side nets on the left and low-side nets on the right. Every port is labelled on its metal3 spine in the top cell.
 
-`signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction (capacitance only), and the four delay rows at the five corners. The core is 12,960 um2 and carries 655 fF of wiring.
+`signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction (capacitance only), and the four delay rows at the five corners. The shifter is 12,960 um2 and carries 655 fF of wiring. Every macro bench in samdriv.toml simulates this extraction. dead_time is drawn by the same script, as described in "Drawn core".
 
 ## What is not covered
 
 - The MIM row has no dummy capacitors at its ends.
 - Mismatch was not simulated on the shifter's own bench.
-- samdriv.toml still simulates the shifter's schematic, because the layout key waits for dead_time.
 - The duty rows were run only at the points in the failure note on the falling request, and not with the pulse-width correction of the dead-time generator.
