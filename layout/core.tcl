@@ -567,6 +567,7 @@ proc unit {name} {
     return [list $cell $columns $g]
 }
 
+# Resistor cell, 0.35 um wide only
 proc resistor {w l} {
     if {$w != 0.35} {error "only 0.35 um res_high_po is drawn"}
     set cell rhp_[string map {. p} ${w}_$l]
@@ -585,7 +586,7 @@ proc units {plan dummy} {
 # Devices of a kind that no plan has placed, in schematic order, cut into
 # rows of about equal width
 proc leftover {pattern dummy gap limit} {
-    global devices placed shapes
+    global devices placed
     set names {}
     dict for {name device} $devices {
         if {![dict exists $placed $name] && [string match $pattern [dict get $device model]]} {lappend names $name}
@@ -681,12 +682,11 @@ foreach plan $sense_plan {
 foreach row [leftover *pfet* $dummy_p $gap 50.0] {lappend centre [list mvn vdrv $row]}
 foreach row [leftover *nfet* $dummy_n $gap 50.0] {lappend centre [list mvp vss $row]}
 lappend centre {*}$sense
-set sizes {}
 dict for {name device} $devices {
     if {[string match *cap_mim* [dict get $device model]]} {
         if {[dict get $device w] != [dict get $device l]} {error "$name is not square"}
         if {$name ni [concat {*}$mim_sides {*}$mim_timer]} {error "$name has no place in the MIM rows"}
-        lappend sizes [mim [dict get $device w]]
+        mim [dict get $device w]
     }
 }
 dict for {name device} $devices {
