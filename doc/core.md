@@ -92,7 +92,7 @@ samdriv.toml now simulates the extracted level_shifter and dead_time in every ma
 
 ## Known problems
 
-- The high side is held for good on the extracted core at typical, slow_cold and slow_hot. The divider on sw (t_swx) is held at 0 V while t_clear is high, and t_clear falls through a stack of two 2 um PMOS (t_clearb) and an inverter after ls_on falls. gl falls through buffer_ls at about the same time, and the node swings at once at 50% duty. On the schematic at typical, t_clear falls 0.06 ns after sw has risen, and the divider survives only because its reset device is weak. On the extracted core (62 fF of wiring on t_clearb, 17 fF on t_clear) it falls about 1.5 ns after sw has risen, so the sense misses the rise. The hold then waits for the overflow detector, which cannot trip while the discharge runs, and hs_on stays high. In copies of an earlier extraction, halving all wiring of dead_time let the bench run at typical, and so did removing the wiring of t_clearb and t_clear alone. The placements tried here (timer rows of 25 to 90 um, the clear gates in the sense rows, the t_clearb loads there too) left 53 to 70 fF on t_clearb. The fix belongs in the circuit: the clear must release well before gl falls.
+- The high side is held for good on the extracted core at typical, slow_cold and slow_hot. The divider on sw (t_swx) is held at 0 V while t_clear is high, and t_clear falls through a stack of two 2 um PMOS (t_clearb) and an inverter after ls_on falls. gl falls through buffer_ls at about the same time, and the node swings at once at 50% duty. On the schematic at typical, t_clear falls 0.06 ns after sw has risen, and the divider survives only because its reset device is weak. On the extracted core (62 fF of wiring on t_clearb, 17 fF on t_clear) it falls about 1.5 ns after sw has risen, so the sense misses the rise. The hold then waits for the overflow detector, which cannot trip while the discharge runs, and hs_on stays high. In copies of the final extraction, a quarter of the wiring on t_clearb and t_clear (about 20 fF together) still leaves the high side held at typical, and only with none does the bench run. The placements tried here (timer rows of 25 to 90 um, the clear gates in the sense rows, the t_clearb loads there too) left 53 to 70 fF on t_clearb. The fix belongs in the circuit: the clear must release well before gl falls.
 - The turn-off path is 0.8 to 1.3 ns on the schematic at 50% duty, against 0.15 ns typical and 0.3 ns worst. The high side's path includes the hold of the pulse-width correction and the low side's the two lag inverters, and both take most of that time. The extracted core adds wiring to both (hold and lag nodes carry 30 to 90 fF).
-- The hold's release and the lag inverters move with wiring much more than the gates around them, so the two turn-off paths no longer match after extraction (2.15 against 1.11 ns at fast_cold).
+- The hold's release and the lag inverters move with wiring much more than the gates around them, so the two turn-off paths no longer match after extraction (2.15 against 1.11 ns at fast_cold). With the wiring of t_clearb and t_clear removed, the extracted core gives 2.41 ns and 1.47 ns at typical.
 - The layout fault is aimed at LVS. Ch is about 20 fF behind about 1 kohm, so leaving its top plate open shortens on_hs by about 20 ps, well inside the window at every corner.
