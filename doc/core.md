@@ -83,12 +83,7 @@ The turn-off limits are the turn-off path's budget. The turn-on window comes fro
 
 All figures are in ns. The schematic figures come from `signoff sim signoff/core.toml dead_time --schematic` at each corner. Where the extracted run gives no value, the high side stays held and hs_on never falls (see below).
 
-samdriv.toml now simulates the extracted level_shifter and dead_time in every macro bench. The duty bench (`signoff sim signoff/samdriv.toml duty --samples 0`) gives:
-
-| Corner and duty | Schematic | Extracted core |
-|---|---|---|
-| typical, 50% | duty error 0.628%, delay 1.810 ns rising and 1.935 ns falling, dead time 0.340 ns rising and 0.407 ns falling | sw has no edge in the measured periods |
-| slow_hot, 10% | duty error -4.735%, delay 3.202 ns rising and 2.255 ns falling, dead time 0.565 ns rising and 0.403 ns falling | sw has no edge in the measured periods |
+samdriv.toml simulates the extracted level_shifter in every macro bench. dead_time stays a schematic there, because on its extracted netlist the duty bench gives no sw edge in the measured periods at typical 50% and slow_hot 10% (`signoff sim signoff/samdriv.toml duty --samples 0` with dead_time's layout key, on the dead_time of that run). signoff/pending lists what is left.
 
 ## Known problems
 
