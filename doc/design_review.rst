@@ -37,9 +37,8 @@ Findings of the plan
        corner, from a delay that tracks R C. Duty is time above 50%, and the
        bench prints the crossings per period.
      - duty bench at 10% and 90% at every corner (dead_time_rise,
-       dead_time_fall, sw_crossings). sw_crossings still misses at
-       slow_cold and 10% (4 crossings) and is pending. The crossings of
-       resistors and capacitors against the transistors are not run yet
+       dead_time_fall, sw_crossings), and ``make crossings`` with resistors
+       and capacitors against the transistors (``doc/crossings.md``)
    * - R3
      - ss, -40 C, vdd 1.62 V with vdrv 3.6 V: the latch PMOS is 1.5 times
        stronger than at 3.0 V and the shifter's pull-down edge slows to about
@@ -47,9 +46,9 @@ Findings of the plan
      - serious
      - The pull-down stack is sized for twice the opposing PMOS current at
        that crossing, and the PMOS is weakened by length.
-     - the level shifter's own bench at that crossing, run once outside CI
-       (pull-down edge 0.59 to 0.76 ns from pwm); the duty bench's delay at
-       that crossing comes with ``make crossings``, which is pending
+     - ``make crossings`` (the shifter's own bench and the duty bench at
+       that crossing, ``doc/crossings.md``), and the shifter rows of
+       signoff/core.toml on its extracted layout
    * - R4
      - typical and slow_hot at 10%: a precharge with a fixed R_on, a coil
        current started on an edge and a bias started under uic leave 20 to
@@ -60,8 +59,9 @@ Findings of the plan
        thirteen clocks. It then holds the output at the average of sw over
        the last period for the first 9.5 clocks, because the precharge alone
        still left 9 to 13 mA at clocks 11 and 12.
-     - steady bench and its rows steady_valley and steady_duty (30 clocks
-       against 13 at 10%, typical and slow_hot), also run by ``make steady``
+     - steady bench and its rows steady_valley and steady_duty (clocks 11
+       and 12 against 38 and 39, at 10%, 20%, 50% and 90%, typical and
+       slow_hot), also run by ``make steady``
    * - R5
      - every corner: a 50% pwm into a discharged output drives the coil to
        1.7 to 2.1 A.
@@ -74,8 +74,8 @@ Findings of the plan
        latches power up at random and the high side can turn on.
      - serious
      - A vdd-absent hold in the level shifter forces both channels off.
-     - not built yet: the hold and the powerup bench come with the next
-       step, and are listed in signoff/pending
+     - powerup bench and its rows powerup_gh, powerup_gl, powerup_coil and
+       powerup_hold, every corner and all four start states of the latches
    * - R7
      - en low: a start-up that acts while the loop carries no current also
        acts in power-down and draws about 26 uA.
@@ -89,8 +89,10 @@ Findings of the plan
      - Four faults, each aimed at a short bench: bias start-up (power_down),
        dead-time capacitor (nonlinearity), core MIM (the core's row),
        sequencer edge count (sequencer_bench).
-     - the bias fault is planted now; the other three come with their parts
-       and are listed in signoff/pending
+     - the bias fault (power_down) and the core MIM fault (LVS of
+       dead_time, see C5) are planted; the dead-time capacitor and
+       sequencer faults come with the model and the sequencer's bench and
+       are listed in signoff/pending
    * - m1
      - The sw-rising path had one inversion more than the sw-falling path.
      - minor
@@ -123,7 +125,7 @@ Findings of the plan
        a delay biased from the beta multiplier spreads 0.46 to 2.13 times.
      - minor
      - The delay tracks R C.
-     - ``make crossings``, not run yet
+     - ``make crossings`` (``doc/crossings.md``)
 
 Second review
 -------------
@@ -235,8 +237,9 @@ currents probed in a copy of the design.
      - serious
      - The layout fault is aimed at the check that a designer would rely on
        for that slip.
-     - the faults check of ``signoff run signoff/core.toml``, once the core
-       is drawn
+     - the faults check of ``signoff run signoff/core.toml``. A MIM of the
+       redesigned dead_time left open moves no row past its limit (Ch moves
+       on_hs by about 20 ps), so the fault is aimed at LVS
    * - C6
      - The second step adds about 340 CPU-minutes to CI at the plan's
        per-run ceilings.
@@ -252,7 +255,8 @@ currents probed in a copy of the design.
      - A share below one, the low-side lead removed, a sense trip near
        0.8 vin, and a clear and release through plain gates whenever run is
        low.
-     - ``make linearity``, duty rows, disable bench at every corner
+     - ``make linearity``, duty rows, disable bench (disable_off,
+       coil_peak_disable) at every corner
    * - c1
      - The duty error spreads from -2.37% to about +1.5% over corners and
        duties.
@@ -311,7 +315,7 @@ of a trial sense inverter, mirror and comparator.
      - serious
      - The charge ends on the sw sense alone. The request going off only
        allows the discharge to start.
-     - duty bench at slow_hot and 10%
+     - duty bench at slow_hot and 10%, and ``make linearity``
    * - P2
      - slow_hot at 90%: gl peaks at 0.752 vin and stays above 0.75 vin for
        0.03 ns, so a clear taken from gl would be a runt or missing.
@@ -342,11 +346,13 @@ of a trial sense inverter, mirror and comparator.
      - minor
      - en falls at offsets from the high-side request going off that lie
        inside the hold.
-     - disable bench at every corner
+     - disable bench at every corner (disable_off, coil_peak_disable),
+       with en falling at 0.1, 0.5 and 0.9 of the hold
    * - P6
      - With both switches off, sw follows the output and can rest at the sw
        sense inverter's trip, where a trial inverter draws 14.2 uA at
        fast_hot.
      - minor
      - The sw sense is switched off with the macro.
-     - powerdown bench with the output at the sense trip
+     - power_down row, with a third case of the powerdown bench at the
+       sense trip
