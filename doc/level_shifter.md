@@ -22,7 +22,7 @@ The requests are hs_req = pwm and run, ls_req = not pwm and run. A rising reques
 
 While vdrv is up and vdd is missing, the hold node follows vdrv and two nfet_g5v0d10v5 devices (MHh, MHl) pull both true rails low, so both channels read off, gh sits at vin, gl at vss, and the dead_time side latches read the off state. A 0.42/20 um PMOS with its gate at vdd lifts hold, a 2/1 um NMOS with its gate at vdd pulls it down once vdd passes about 1 V, and a 6 x 6 um MIM from hold to vdrv lifts hold during a fast vdrv ramp, before the PMOS can. Devices of the same size as MHh, with their gates at vss, load the complement rails, so the four rails carry the same load.
 
-You can check the hold with benches/blocks/level_shifter_hold_tb.sp, which ramps vdd up and down at 1 V/us with run low. The figures below come from that bench on the schematic, with the .lib corner, vdrv and temperature edited for each run.
+You can check the hold with benches/blocks/level_shifter_hold_tb.sp, which ramps vdd up and down at 1 V/us with run low (`signoff sim benches/blocks.toml hold --corner typical --samples 0`). The figures below come from that bench on the schematic, run by hand at each process, vdrv and temperature before it took its corners from benches/blocks.toml.
 
 | Process, vdrv, temperature | hold lets go (vdrv/2) | hold under 0.3 V | vdrv current, vdd up | vdrv current, vdd at 0 V |
 |---|---|---|---|---|
