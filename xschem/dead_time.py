@@ -200,9 +200,15 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
     # hold keeps hs_on high once it is on, by cutting the pull-downs and
     # closing a keeper; the low side gets a matching series device that is
     # always on, so both turn-off paths see the same stack.
+    request = ("p", "MO1%s" % p, reqb, 48, 0.5, "series pull-up of three: 48 um each")
+    if hold:
+        # While held, the delay alone turns hs_on on, so a request that has
+        # already gone off still gives a held pulse rather than a runt.
+        request = ("p", [request, ("p", "MO8%s" % p, "t_holdb", 8, 0.5,
+                                   "8 um beside MO1: turn-on while held, after a short request")])
     series = ("s", [("p", "MO5%s" % p, other_on, 48, 0.5,
                      "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
-                    ("p", "MO1%s" % p, reqb, 48, 0.5, "series pull-up of three: 48 um each"),
+                    request,
                     ("p", "MO2%s" % p, n("donb"), 48, 0.5, "next to the output, as the delay's edge comes last")])
     pulls = ("p", [("n", "MO3%s" % p, reqb, 20, 0.5, "turn-off pull-down, the timing edge: 20 um over MO7"),
                    ("n", "MO4%s" % p, n("donb"), 2, 0.5, "holds X_on low while the delay runs")])
@@ -237,8 +243,8 @@ def timer(sh, y):
     x = d.inverter(x, y, "idle", "t_live", "t_idle", 1, 1, "minimum", "minimum")
 
     # clear while the low side's request is on or both channels are off
-    up = ("s", [("p", "MPclra", "ls_on", 2, 0.5, "series pull-up, 2 um"),
-                ("p", "MPclrb", "t_idle", 2, 0.5, "series pull-up, 2 um")])
+    up = ("s", [("p", "MPclrb", "t_idle", 8, 0.5, "series pull-up, 8 um"),
+                ("p", "MPclra", "ls_on", 8, 0.5, "8 um, next to the output: the end of the clear closes the hold")])
     down = ("p", [("n", "MNclra", "ls_on", 2, 0.5, "clear from ls_on, which swings fully at every duty"),
                   ("n", "MNclrb", "t_idle", 2, 0.5, "clear with both channels off, no bias needed")])
     x = d.gate(x, y, up, down, "t_clearb")
@@ -354,10 +360,11 @@ def timer(sh, y):
 
     # release latch, set once the discharge has brought C_T below the trip
     # (placed after the discharge gates, which it reads)
-    up = ("s", [("p", "MPrlso", "t_ovf", 2, 0.5, "2 um, no timing edge"),
+    up = ("s", [("p", "MPrlso", "t_ovf", 6, 0.5, "6 um, as MPrlsc"),
                 ("p", [("p", "MPrlsa", "t_cmp", 2, 0.5, "2 um, no timing edge"),
                        ("p", "MPrlsb", "h_reqb", 2, 0.5, "2 um, no timing edge"),
-                       ("p", "MPrlsc", "t_swdone", 2, 0.5, "2 um, no timing edge")])])
+                       ("p", "MPrlsc", "t_swdone", 6, 0.5, "6 um: t_relset must be back up before a short clear "
+                        "ends at 90%, or the release latch misses its reset")])])
     down = ("p", [("s", [("n", "MNrlsa", "t_cmp", 10, 0.5, "10 um, next to the output: the release edge"),
                          ("n", "MNrlsb", "h_reqb", 10, 0.5, "10 um: no release before the request goes off"),
                          ("n", "MNrlsc", "t_swdone", 10, 0.5, "10 um: no release before sw is high")]),
@@ -395,14 +402,17 @@ def timer(sh, y):
     sh.label(x + 20, y + ROW + height(units), "vss")
     x += max(width(units), 3 * COLUMN) + GAP
 
-    # Hold from gl low until released. The release edge passes t_relset
-    # directly, and the latch keeps it released.
-    inputs = ("t_glb", "t_clearb", "t_relb", "t_relset")
+    # Hold from the end of the clear until released. It closes as ls_on
+    # falls, before the high side's delay can end, because with a fast
+    # falling request hs_on can be on and off again before gl is sensed low.
+    # The release edge passes t_relset directly, and the latch keeps it
+    # released.
+    inputs = ("t_clearb", "t_relb", "t_relset")
     up = ("p", [("p", "MPhld%s" % tag, net, 12 if net == "t_relset" else 2, 0.5,
                  "12 um lifts MO7h, the release edge" if net == "t_relset" else "2 um, no timing edge")
-                for tag, net in zip("abcd", inputs)])
-    down = ("s", [("n", "MNhld%s" % tag, net, 6, 0.5, "stacked four: 6 um, the hold must close before the request "
-                   "goes off") for tag, net in zip("abcd", inputs)])
+                for tag, net in zip("bcd", inputs)])
+    down = ("s", [("n", "MNhld%s" % tag, net, 6, 0.5, "stacked three: 6 um, the hold must close before hs_on "
+                   "rises") for tag, net in zip("bcd", inputs)])
     x = d.gate(x, y, up, down, "t_holdb")
     return x
 
