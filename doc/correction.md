@@ -15,11 +15,13 @@ Each period has four phases.
 | discharge | the high-side request goes off (h_reqb rises) | the release | discharged by I_D, seven units, while any charge still runs |
 | release | C_T is back at the trip and sw is high | the next clear | held by the release latch |
 
-The hold closes as soon as gl is sensed low, before the request can go off, and keeps hs_on high once it is high.
+The hold closes at the end of the clear, as ls_on falls, and t_holdb is low 0.06 to 0.13 ns before hs_on passes vdrv/2 (duty bench at fast_hot and slow_hot at 10%, fast_cold at 50%).
+While it is closed, the pull-downs of hs_on are cut and the finished delay turns hs_on on through MO8h even if the request has already gone, so a request that ends before or while hs_on rises still gives a held pulse, not a runt.
 It is released by t_relset when the comparator sees C_T back at its trip, but not before sw is high, and a latch (t_rel, t_relb) keeps it released until ls_on next rises.
+t_relset must be back up before the clear ends, or the latch misses its reset. At 90% duty the clear lasts only about 1.1 ns at slow_hot.
 The release therefore comes at the later of two times: the request going off plus k times the charge time, and sw passing its trip.
 Each sw pulse is stretched by that amount plus a fixed part (the 80 mV step, the comparator and the hold gates).
-Two lag inverters in the low side's turn-off path offset the fixed part, so the duty error stays centred.
+Two lag inverters in the low side's turn-off path (0.5 ns at typical, 0.7 ns at slow_hot) offset the fixed part, so the duty error stays centred.
 
 When en falls, run falls and both requests go off, so both complement rails rise (t_live falls).
 The clear, the release and the reset of the sw sense then follow through plain gates that need no bias, and the high side turns off within the turn-off path's delay even while the correction holds.
@@ -39,7 +41,9 @@ The clear, the release and the reset of the sw sense then follow through plain g
 | clear switch | PMOS alone, 4 x 1 um, closed from the release to the end of the clear | its turn-off step makes every discharge cross the trip from above |
 | comparator | unstarved inverter with a header | off with both channels off, when MNcmo holds its output and C_T low |
 | overflow | inverter with a trip near 0.7 vdrv on C_T | releases the hold if sw never reaches its trip with the high side on |
-| hold | NAND of t_glb, t_clearb, t_relb and t_relset into MO7h | MO7h cuts the pull-downs of hs_on at their source, MK1h and MK2h keep it high, MK3h keeps a low hs_on low |
+| clear | NOR of ls_on and t_idle (t_clearb), 8 um pull-ups with the ls_on device next to the output | t_clearb rises 0.15 to 0.28 ns after ls_on falls and closes the hold |
+| hold | NAND of t_clearb, t_relb and t_relset into MO7h | MO7h cuts the pull-downs of hs_on at their source, MO8h (8 um, beside MO1h) turns hs_on on without the request, MK1h and MK2h keep it high, MK3h keeps a low hs_on low |
+| release | t_relset, a NAND of t_cmp, h_reqb and t_swdone with an overflow pull-down | MPrlso and MPrlsc are 6 um, so that t_relset rises within a 90% clear |
 
 Every unit, diode and sense device is its own instance, with its own mismatch draw.
 The low side's output stack has MO7l with its gate at vdrv, so both turn-off stacks are alike.
@@ -51,23 +55,37 @@ The low side's output stack has MO7l with its gate at vdrv, so both turn-off sta
 | k | 3/7 | set by the steady averages of sw against duty (see the attempts for the nonlinearity) |
 | I_C | 3 units | one unit is 5.6 uA at slow_cold and 20 uA at fast_hot, so C_T swings under 0.6 V |
 | I_D | 7 units | a steep ramp at the trip keeps the comparator's delay short |
+| lag | MNlx1 0.7 um | without the lag the duty error at 50% reaches +2.38% at typical and +2.93% at slow_cold |
 | sw trip | about 0.65 vin | the slow_cold plateau near vin/2 must not end the charge, while a full swing passes it at once |
 
 ## Results
 
-Schematic, duty deck run to 40 clocks, average of sw over the last five periods, deviation from the line through 10% and 90% in % of vin.
+Duty bench on the schematic, one run per corner and duty (`signoff sim` with `--samples 0`). Delays and dead times are in ns, the valley in mA, the coil peak in A.
 
-| Corner | 20% | 50% |
-|---|---|---|
-| slow_hot | -0.30% | -0.12% |
-| typical | +0.49% | +0.43% |
-| slow_cold | +0.68% | +0.59% |
-| fast_cold | +0.28% | +0.36% |
-| fast_hot | +0.35% | +0.49% |
+| Corner | Duty | Duty error | Delay rise | Delay fall | Dead time rise | Dead time fall | Valley | Peak |
+|---|---|---|---|---|---|---|---|---|
+| typical | 10% | +0.25% | 2.10 | 2.15 | 0.40 | 0.41 | -52 | 0.33 |
+| typical | 50% | +0.69% | 1.81 | 1.95 | 0.34 | 0.41 | -398 | 0.64 |
+| typical | 90% | +0.75% | 1.93 | 2.08 | 0.39 | 0.43 | -109 | 0.26 |
+| slow_cold | 10% | +0.97% | 2.28 | 2.48 | 0.47 | 0.47 | -45 | 0.32 |
+| slow_cold | 50% | +1.27% | 1.98 | 2.23 | 0.40 | 0.48 | -356 | 0.60 |
+| slow_cold | 90% | +1.29% | 2.10 | 2.36 | 0.46 | 0.49 | -81 | 0.24 |
+| slow_hot | 10% | +2.08% | 2.80 | 3.22 | 0.55 | 0.48 | -46 | 0.35 |
+| slow_hot | 50% | +0.45% | 2.45 | 2.54 | 0.47 | 0.60 | -343 | 0.58 |
+| slow_hot | 90% | +1.01% | 2.51 | 2.71 | 0.49 | 0.61 | -99 | 0.23 |
+| fast_cold | 10% | +0.70% | 1.56 | 1.70 | 0.30 | 0.31 | -84 | 0.36 |
+| fast_cold | 50% | +0.95% | 1.39 | 1.58 | 0.25 | 0.30 | -447 | 0.70 |
+| fast_cold | 90% | +0.81% | 1.50 | 1.66 | 0.30 | 0.32 | -115 | 0.28 |
+| fast_hot | 10% | -0.43% | 2.10 | 2.01 | 0.36 | 0.38 | -56 | 0.34 |
+| fast_hot | 50% | +0.13% | 1.78 | 1.81 | 0.29 | 0.38 | -438 | 0.69 |
+| fast_hot | 90% | +0.08% | 1.89 | 1.90 | 0.34 | 0.41 | -144 | 0.28 |
 
-The points at 11%, 12%, 13%, 15%, 30%, 70% and 80% of `make linearity` were not run on this design. An earlier step (attempt 3 for the nonlinearity) gave 30% and 70% within 0.6% at slow_hot and typical.
+sw crosses vin/2 exactly twice in each period in every run, slow_cold at 10% included. The drive current at typical and 50% is 4.98 mA.
+
+The averaged output against duty is recorded in "Averaged output against duty", section "Results with the pulse-width correction". Its endpoint figure is 0.33 to 0.51% at four corners and 2.35% at slow_hot, where 10% to 12% duty give the same output (see the attempts for the nonlinearity).
 
 ## Hazards
 
-- A lone 1 ns pwm pulse is lost at typical, because the low side's lag delays the high side's turn-on until after its request has gone. The pulse bench gives 0 ns at typical and 1.99 ns at slow_hot.
+- At slow_hot and 10% to 12% duty the high side's request goes off before the charge starts, so the release waits for sw alone and every pulse comes out about 2.4 ns wide, whatever the pwm width. The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path: a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
+- A lone 1 ns pwm pulse is held to 1.58 ns at sw at typical, 2.12 ns at slow_hot and 1.60 ns at fast_hot (pulse bench, schematic).
 - The sw sense divider is reset only while cleared. After a bench's operating point it can start at 0 V with sw high, and the first pulse is then released by the overflow detector.

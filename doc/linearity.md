@@ -59,3 +59,35 @@ Every point from 11% to 80% then lies above the endpoint line.
 
 Note that signoff sim prints each clock average to five significant digits (0.1 mV at most), far below these figures.
 The four clock averages of a run spread by 0.0043% of vin at most (slow_hot, 10%), where the output still settles by about 0.04 mV a clock.
+
+## Results with the pulse-width correction
+
+The figures below come from one run of `make linearity` on the schematic of the design with the pulse-width correction (k = 3/7, the hold closed at the end of the clear, the low side's two lag inverters), with the level shifter's matched request edges and the steady start of the duty bench.
+The averaged sw is given in % of the corner's vin.
+
+| Duty | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 10% | 7.356 | 7.783 | 7.594 | 8.750 | 6.890 |
+| 11% | 8.371 | 8.661 | 7.517 | 9.730 | 7.949 |
+| 12% | 9.351 | 9.673 | 7.623 | 10.741 | 8.942 |
+| 13% | 10.391 | 10.709 | 8.243 | 11.769 | 9.946 |
+| 15% | 12.612 | 13.099 | 10.354 | 13.851 | 11.995 |
+| 20% | 17.890 | 18.388 | 16.055 | 19.026 | 17.292 |
+| 30% | 28.061 | 28.536 | 26.389 | 29.181 | 27.511 |
+| 50% | 48.197 | 48.617 | 46.690 | 49.275 | 47.697 |
+| 70% | 68.373 | 68.830 | 66.950 | 69.375 | 67.878 |
+| 80% | 78.427 | 78.920 | 77.080 | 79.422 | 77.911 |
+| 90% | 88.403 | 88.768 | 87.450 | 89.164 | 87.797 |
+
+| Corner | vin | Endpoint | Where | Best fit | Where |
+|---|---|---|---|---|---|
+| typical | 3.3 V | 0.443% (+) | 30% | 0.292% (+) | 30% |
+| slow_cold | 3.0 V | 0.507% (+) | 30% | 0.358% (+) | 30% |
+| slow_hot | 3.0 V | 2.346% (-) | 13% | 1.564% (+) | 10% |
+| fast_cold | 3.6 V | 0.327% (+) | 30% | 0.265% (-) | 90% |
+| fast_hot | 3.6 V | 0.394% (+) | 30% | 0.247% (+) | 30% |
+
+The correction takes the endpoint figure under 1% at typical and slow_cold, and it stays under 1% at the fast corners.
+At slow_hot it misses the 1% limit, with a bow of the opposite sign to the first circuit's.
+There the averaged sw is flat from 10% to 12% duty (7.5 to 7.6% of vin), because the high side's request goes off before the charge starts and the release waits for sw alone, so the sw pulse no longer follows pwm.
+The 10% end then lies high, and 13% lies 2.35% of vin below the endpoint line.
