@@ -88,4 +88,5 @@ The averaged output against duty is recorded in "Averaged output against duty", 
 
 - At slow_hot and 10% to 12% duty the high side's request goes off before the charge starts, so the release waits for sw alone and every pulse comes out about 2.4 ns wide, whatever the pwm width. The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path: a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
 - A lone 1 ns pwm pulse is held to 1.58 ns at sw at typical, 2.12 ns at slow_hot and 1.60 ns at fast_hot (pulse bench, schematic).
+- The powerup bench at fast_hot with both latches started on (state 3) gives a coil current of 27 mA, against 10 mA, and the other states and corners stay under 1.3 mA. While vdrv ramps through about 0.9 V, hs_on floats at about 58% of vdrv, and as the gates wake up buffer_hs pulls gh to 0 V for about 9 ns. The dead-time generator of the first circuit, with the same shifter and bench, leaves hs_on at 48% of vdrv there and gives 0.64 mA, and the generator as merged before the hold was moved gives 27 mA as well. A wider MK3h, a wider MPhldb and MO8h tied off each left the figure at 26 to 28 mA.
 - The sw sense divider is reset only while cleared. After a bench's operating point it can start at 0 V with sw high, and the first pulse is then released by the overflow detector.
