@@ -24,7 +24,8 @@ Each sw pulse is stretched by that amount plus a fixed part (the 80 mV step, the
 Two lag inverters in the low side's turn-off path (0.5 ns at typical, 0.7 ns at slow_hot) offset the fixed part, so the duty error stays centred.
 
 When en falls, run falls and both requests go off, so both complement rails rise (t_live falls).
-The clear, the release and the reset of the sw sense then follow through plain gates that need no bias, and the high side turns off within the turn-off path's delay even while the correction holds.
+The clear, the release and the reset of the sw sense then follow through plain gates that need no bias, and MO9h pulls hs_on low directly, so the high side turns off within the turn-off path's delay even while the correction holds.
+The same device keeps hs_on low while vdrv ramps with both channels off, before the hold's gates can drive its cut device.
 
 ## Circuit
 
@@ -42,7 +43,7 @@ The clear, the release and the reset of the sw sense then follow through plain g
 | comparator | unstarved inverter with a header | off with both channels off, when MNcmo holds its output and C_T low |
 | overflow | inverter with a trip near 0.7 vdrv on C_T | releases the hold if sw never reaches its trip with the high side on |
 | clear | NOR of ls_on and t_idle (t_clearb), 8 um pull-ups with the ls_on device next to the output | t_clearb rises 0.15 to 0.28 ns after ls_on falls and closes the hold |
-| hold | NAND of t_clearb, t_relb and t_relset into MO7h | MO7h cuts the pull-downs of hs_on at their source, MO8h (8 um, beside MO1h) turns hs_on on without the request, MK1h and MK2h keep it high, MK3h keeps a low hs_on low |
+| hold | NAND of t_clearb, t_relb and t_relset into MO7h | MO7h cuts the pull-downs of hs_on at their source, MO8h (8 um, beside MO1h) turns hs_on on without the request, MK1h and MK2h keep it high, MK3h keeps a low hs_on low, MO9h (gate t_idle) pulls hs_on low past the cut with both channels off |
 | release | t_relset, a NAND of t_cmp, h_reqb and t_swdone with an overflow pull-down | MPrlso and MPrlsc are 6 um, so that t_relset rises within a 90% clear |
 
 Every unit, diode and sense device is its own instance, with its own mismatch draw.
@@ -66,18 +67,18 @@ Duty bench on the schematic, one run per corner and duty (`signoff sim` with `--
 |---|---|---|---|---|---|---|---|---|
 | typical | 10% | +0.25% | 2.10 | 2.15 | 0.40 | 0.41 | -52 | 0.33 |
 | typical | 50% | +0.69% | 1.81 | 1.95 | 0.34 | 0.41 | -398 | 0.64 |
-| typical | 90% | +0.75% | 1.93 | 2.08 | 0.39 | 0.43 | -109 | 0.26 |
+| typical | 90% | +0.76% | 1.93 | 2.08 | 0.39 | 0.43 | -109 | 0.26 |
 | slow_cold | 10% | +0.97% | 2.28 | 2.48 | 0.47 | 0.47 | -45 | 0.32 |
-| slow_cold | 50% | +1.27% | 1.98 | 2.23 | 0.40 | 0.48 | -356 | 0.60 |
-| slow_cold | 90% | +1.29% | 2.10 | 2.36 | 0.46 | 0.49 | -81 | 0.24 |
-| slow_hot | 10% | +2.08% | 2.80 | 3.22 | 0.55 | 0.48 | -46 | 0.35 |
+| slow_cold | 50% | +1.27% | 1.98 | 2.23 | 0.40 | 0.48 | -357 | 0.60 |
+| slow_cold | 90% | +1.31% | 2.10 | 2.36 | 0.46 | 0.49 | -82 | 0.24 |
+| slow_hot | 10% | +2.09% | 2.80 | 3.22 | 0.55 | 0.48 | -46 | 0.35 |
 | slow_hot | 50% | +0.45% | 2.45 | 2.54 | 0.47 | 0.60 | -343 | 0.58 |
-| slow_hot | 90% | +1.01% | 2.51 | 2.71 | 0.49 | 0.61 | -99 | 0.23 |
+| slow_hot | 90% | +1.01% | 2.51 | 2.72 | 0.49 | 0.61 | -99 | 0.23 |
 | fast_cold | 10% | +0.70% | 1.56 | 1.70 | 0.30 | 0.31 | -84 | 0.36 |
 | fast_cold | 50% | +0.95% | 1.39 | 1.58 | 0.25 | 0.30 | -447 | 0.70 |
-| fast_cold | 90% | +0.81% | 1.50 | 1.66 | 0.30 | 0.32 | -115 | 0.28 |
-| fast_hot | 10% | -0.43% | 2.10 | 2.01 | 0.36 | 0.38 | -56 | 0.34 |
-| fast_hot | 50% | +0.13% | 1.78 | 1.81 | 0.29 | 0.38 | -438 | 0.69 |
+| fast_cold | 90% | +0.81% | 1.50 | 1.66 | 0.31 | 0.32 | -115 | 0.28 |
+| fast_hot | 10% | -0.41% | 2.10 | 2.01 | 0.36 | 0.38 | -56 | 0.34 |
+| fast_hot | 50% | +0.14% | 1.78 | 1.81 | 0.29 | 0.38 | -438 | 0.69 |
 | fast_hot | 90% | +0.08% | 1.89 | 1.90 | 0.34 | 0.41 | -144 | 0.28 |
 
 sw crosses vin/2 exactly twice in each period in every run, slow_cold at 10% included. The drive current at typical and 50% is 4.98 mA.
@@ -86,7 +87,6 @@ The averaged output against duty is recorded in "Averaged output against duty", 
 
 ## Hazards
 
-- At slow_hot and 10% to 12% duty the high side's request goes off before the charge starts, so the release waits for sw alone and every pulse comes out about 2.4 ns wide, whatever the pwm width. The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path: a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
-- A lone 1 ns pwm pulse is held to 1.58 ns at sw at typical, 2.12 ns at slow_hot and 1.60 ns at fast_hot (pulse bench, schematic).
-- The powerup bench at fast_hot with both latches started on (state 3) gives a coil current of 27 mA, against 10 mA, and the other states and corners stay under 1.3 mA. While vdrv ramps through about 0.9 V, hs_on floats at about 58% of vdrv, and as the gates wake up buffer_hs pulls gh to 0 V for about 9 ns. The dead-time generator of the first circuit, with the same shifter and bench, leaves hs_on at 48% of vdrv there and gives 0.64 mA, and the generator as merged before the hold was moved gives 27 mA as well. A wider MK3h, a wider MPhldb and MO8h tied off each left the figure at 26 to 28 mA.
+- At slow_hot and 10% to 12% duty the high side's request goes off before the charge starts, so the release waits for sw alone and every pulse comes out about 2.4 ns wide, whatever the pwm width. The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path. In a trial, a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
+- A lone 1 ns pwm pulse is held to 1.59 ns at sw at typical, 2.12 ns at slow_hot and 1.60 ns at fast_hot (pulse bench, schematic).
 - The sw sense divider is reset only while cleared. After a bench's operating point it can start at 0 V with sw high, and the first pulse is then released by the overflow detector.

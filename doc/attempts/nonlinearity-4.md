@@ -7,7 +7,7 @@ With the matched request edges the hold lost its race against the request at slo
 
 ## Change
 
-The hold now closes at the end of the clear instead of on gl sensed low, MO8h turns hs_on on while held, and t_relset is pulled up faster (see "Pulse-width correction in dead_time").
+The hold now closes at the end of the clear instead of on gl sensed low, MO8h turns hs_on on while held, MO9h pulls hs_on low with both channels off, and t_relset is pulled up faster (see "Pulse-width correction in dead_time").
 k stays at 3/7 and the low side's lag inverters keep their sizes, because the duty error at 50% and 90% is then +0.08 to +1.29% at the five corners.
 
 ## Result
