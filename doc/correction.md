@@ -15,7 +15,7 @@ Each period has four phases.
 | discharge | the high-side request goes off (h_reqb rises) | the release | discharged by I_D, seven units, while any charge still runs |
 | release | C_T is back at the trip and sw is high | the next clear | held by the release latch |
 
-The hold closes at the end of the clear, as ls_on falls, and t_holdb is low 0.06 to 0.13 ns before hs_on passes vdrv/2 (duty bench at fast_hot and slow_hot at 10%, fast_cold at 50%).
+The hold closes at the end of the clear, as ls_on falls, and t_holdb is low 0.06 to 0.13 ns before hs_on passes vdrv/2 (probed duty runs at fast_hot and slow_hot at 10% and fast_cold at 50%, before MO9h was added).
 While it is closed, the pull-downs of hs_on are cut and the finished delay turns hs_on on through MO8h even if the request has already gone, so a request that ends before or while hs_on rises still gives a held pulse, not a runt.
 It is released by t_relset when the comparator sees C_T back at its trip, but not before sw is high, and a latch (t_rel, t_relb) keeps it released until ls_on next rises.
 t_relset must be back up before the clear ends, or the latch misses its reset. At 90% duty the clear lasts only about 1.1 ns at slow_hot.
