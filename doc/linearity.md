@@ -67,27 +67,27 @@ The averaged sw is given in % of the corner's vin.
 
 | Duty | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 10% | 7.356 | 7.783 | 7.594 | 8.750 | 6.890 |
-| 11% | 8.371 | 8.661 | 7.517 | 9.730 | 7.949 |
-| 12% | 9.351 | 9.673 | 7.623 | 10.741 | 8.942 |
-| 13% | 10.391 | 10.709 | 8.243 | 11.769 | 9.946 |
-| 15% | 12.612 | 13.099 | 10.354 | 13.851 | 11.995 |
-| 20% | 17.890 | 18.388 | 16.055 | 19.026 | 17.292 |
-| 30% | 28.061 | 28.536 | 26.389 | 29.181 | 27.511 |
-| 50% | 48.197 | 48.617 | 46.690 | 49.275 | 47.697 |
-| 70% | 68.373 | 68.830 | 66.950 | 69.375 | 67.878 |
-| 80% | 78.427 | 78.920 | 77.080 | 79.422 | 77.911 |
-| 90% | 88.403 | 88.768 | 87.450 | 89.164 | 87.797 |
+| 10% | 7.368 | 7.786 | 7.598 | 8.752 | 6.894 |
+| 11% | 8.374 | 8.663 | 7.525 | 9.732 | 7.953 |
+| 12% | 9.355 | 9.666 | 7.631 | 10.744 | 8.944 |
+| 13% | 10.397 | 10.717 | 8.245 | 11.772 | 9.950 |
+| 15% | 12.618 | 13.106 | 10.363 | 13.854 | 12.000 |
+| 20% | 17.897 | 18.412 | 16.068 | 19.029 | 17.296 |
+| 30% | 28.068 | 28.542 | 26.373 | 29.186 | 27.516 |
+| 50% | 48.203 | 48.623 | 46.697 | 49.278 | 47.706 |
+| 70% | 68.379 | 68.837 | 66.960 | 69.378 | 67.881 |
+| 80% | 78.452 | 78.931 | 77.089 | 79.428 | 77.917 |
+| 90% | 88.409 | 88.777 | 87.457 | 89.167 | 87.803 |
 
 | Corner | vin | Endpoint | Where | Best fit | Where |
 |---|---|---|---|---|---|
-| typical | 3.3 V | 0.443% (+) | 30% | 0.292% (+) | 30% |
-| slow_cold | 3.0 V | 0.507% (+) | 30% | 0.358% (+) | 30% |
-| slow_hot | 3.0 V | 2.346% (-) | 13% | 1.564% (+) | 10% |
-| fast_cold | 3.6 V | 0.327% (+) | 30% | 0.265% (-) | 90% |
-| fast_hot | 3.6 V | 0.394% (+) | 30% | 0.247% (+) | 30% |
+| typical | 3.3 V | 0.439% (+) | 30% | 0.291% (+) | 30% |
+| slow_cold | 3.0 V | 0.508% (+) | 30% | 0.372% (+) | 20% |
+| slow_hot | 3.0 V | 2.348% (-) | 13% | 1.563% (+) | 10% |
+| fast_cold | 3.6 V | 0.331% (+) | 30% | 0.266% (-) | 90% |
+| fast_hot | 3.6 V | 0.395% (+) | 30% | 0.249% (+) | 30% |
 
 The correction takes the endpoint figure under 1% at typical and slow_cold, and it stays under 1% at the fast corners.
 At slow_hot it misses the 1% limit, with a bow of the opposite sign to the first circuit's.
-There the averaged sw is flat from 10% to 12% duty (7.5 to 7.6% of vin), because the high side's request goes off before the charge starts and the release waits for sw alone, so the sw pulse no longer follows pwm.
+There the averaged sw is flat from 10% to 12% duty (7.5 to 7.7% of vin), because the high side's request goes off before the charge starts and the release waits for sw alone, so the sw pulse no longer follows pwm.
 The 10% end then lies high, and 13% lies 2.35% of vin below the endpoint line.

@@ -13,7 +13,7 @@ k stays at 3/7 and the low side's lag inverters keep their sizes, because the du
 ## Result
 
 The endpoint figure is 0.33 to 0.51% at typical, slow_cold, fast_cold and fast_hot, and 2.35% at slow_hot, at 13% duty.
-At slow_hot the averaged sw is 7.59, 7.52 and 7.62% of vin at 10, 11 and 12% duty.
+At slow_hot the averaged sw is 7.60, 7.53 and 7.63% of vin at 10, 11 and 12% duty.
 The turn-on path there takes about 3.1 ns from pwm to sw, 0.7 ns of it in the lag, while the request goes off 0.67 ns after pwm falls.
 Up to about 12% duty the request therefore goes off before gl is sensed low, the discharge runs from the start of the charge, and the release waits for sw alone.
 Each sw pulse then ends a fixed time after sw rises, whatever the pwm width.

@@ -15,7 +15,7 @@ Three changes were each tried alone on a copy of the netlist, and none was kept:
 
 | Change | slow_hot, 10% | slow_hot, 12% | Duty error |
 |---|---|---|---|
-| none (attempt 4) | 7.594% | 7.623% | +2.08% at slow_hot, 10% |
+| none (attempt 4, before MO9h) | 7.594% | 7.623% | +2.08% at slow_hot, 10% |
 | lag removed | 7.779% | 9.366% | +2.38% at typical, 50%, +2.93% at slow_cold, 50% |
 | MNlx1 at 2 um | 7.526% | 8.329% | +2.11% at slow_hot, 10%, +1.68% at slow_hot, 50% |
 | k = 4/7 | 7.564% | 7.749% | not run |
