@@ -2,8 +2,9 @@
 
 Samdriv is the gate driver and power stage of a 50 MHz integrated buck converter in SKY130.
 It takes a 1.8 V PWM signal and switches a 3.0 to 3.6 V supply onto a square spiral coil in the package substrate, through a 10 mm PMOS and a 3.1 mm NMOS array on g5v0d10v5 devices.
-Every timing edge crosses the level shifter as a pull-down, each edge of sw follows the turn-off of the conducting switch, and the low side's turn-off path leads the high side's, so that the duty error reduces to the skew between the two turn-off paths.
-A SystemVerilog sequencer holds both switches off for six clocks after enable while the bias starts.
+Every timing edge crosses the level shifter as a pull-down, and each edge of sw follows the turn-off of the conducting switch, so the duty error reduces to the skew between the two turn-off paths.
+At low duty the coil current is too weak to swing sw before the high side turns on, so dead_time measures how late each rising edge of sw is and stretches the same sw pulse by a share of that lateness (see "Pulse-width correction in dead_time").
+A SystemVerilog sequencer holds both switches off for six clocks after enable while the bias starts, and a vdd-absent hold in the level shifter keeps both switches off while vdd is missing, so the supplies may come up in any order.
 
 ## Block diagram
 
@@ -13,10 +14,11 @@ A SystemVerilog sequencer holds both switches off for six clocks after enable wh
  pwm ──►┌───────────────┐ hs_p ┌───────────┐ hs_on ┌───────────┐ gh ┌──────────┐|
         │ level_shifter │ hs_n │           ├──────►│ buffer_hs ├───►│ switch_hs├┘
  run ──►│  (two latched │─────►│ dead_time │       └───────────┘    └────┬─────┘
-   ▲    │   channels)   │ ls_p │ (delay +  │ ls_on ┌───────────┐ gl ┌────┴─────┐
-   │    └───────────────┘ ls_n │ interlock)├──────►│ buffer_ls ├───►│ switch_ls├── sw ──► coil
+   ▲    │   channels)   │ ls_p │ (delay,   │ ls_on ┌───────────┐ gl ┌────┴─────┐
+   │    └───────────────┘ ls_n │ interlock,├──────►│ buffer_ls ├───►│ switch_ls├── sw ──► coil
    │                      ────►│           │       └───────────┘    └────┬─────┘
-┌──┴────────┐                  └─────▲─────┘                             │
+┌──┴────────┐                  │correction)│◄── sw, gl (sensed)          │
+│           │                  └─────▲─────┘                             │
 │ sequencer │◄── clk                 │ vbp                             pgnd
 └──▲────────┘               ┌────────┴───┐
    en ─────────────────────►│    bias    │
@@ -39,57 +41,108 @@ The leaf blocks are xschem schematics in xschem/. dead_time, buffer_hs and buffe
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one run of `signoff run signoff/samdriv.toml` over the five corners of the locked limits (typical, slow_cold, slow_hot, fast_cold, fast_hot) at 10%, 50% and 90% duty where the row asks for it. The worst value over the corners and duties is given with the place where it occurred.
+The figures below come from one run of `signoff run signoff/samdriv.toml` over the five corners of the locked limits (typical, slow_cold, slow_hot, fast_cold, fast_hot), at 10%, 50% and 90% duty where a row asks for it, and the same figures come out of `make test`.
+The level shifter is simulated from its extracted layout and every other block from its schematic (see "Drawn core" below).
+The worst value over the corners and duties is given with the place where it occurred.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Duty error, typical | at most 3% | 1.46% | typical, 50% | met |
-| Duty error, every corner | at most 3% | 2.37% | slow_hot, 90% | met |
-| Duty error, 10 mismatch samples | at most 3% | 1.50% | typical, 50% | met |
-| Delay, rising edge | at most 5 ns (stretch 3 ns) | 2.73 ns | slow_hot, 10% | met |
-| Delay, falling edge | at most 5 ns (stretch 3 ns) | 2.58 ns | slow_hot, 90% | met |
-| Dead time, rising | 0.2 to 1.5 ns | 0.225 to 0.531 ns | fast_hot, 90% (least) | met |
-| Dead time, falling | 0.2 to 1.5 ns | 0.291 to 0.595 ns | fast_cold, 50% (least) | met |
-| Dead time, 10 mismatch samples | 0.2 to 1.5 ns | 0.323 rising, 0.399 falling | typical, 50% | met |
-| Dead time rising, 10 mismatch samples, fast corners | 0.2 to 1.5 ns | 0.223 ns | fast_hot, 90% | met |
-| Gate-drive current, 50% duty | at most 14 mA | 4.52 mA | typical | met |
-| Power-down current, 105 C | at most 20 uA | 1.66 uA | fast_hot | met |
+| Duty error, typical | at most 3% | 0.72% | typical, 90% | met |
+| Duty error, every corner | at most 3% | 2.05% | slow_hot, 10% | met |
+| Duty error, 10 mismatch samples | at most 3% | 0.71% | typical, 50% | met |
+| Delay, rising edge | at most 5 ns (stretch 3 ns) | 2.89 ns | slow_hot, 10% | met, stretch met |
+| Delay, falling edge | at most 5 ns (stretch 3 ns) | 3.30 ns | slow_hot, 10% | met, stretch missed |
+| Dead time, rising | 0.2 to 1.5 ns | 0.254 to 0.552 ns | fast_cold, 50% (least) | met |
+| Dead time, falling | 0.2 to 1.5 ns | 0.304 to 0.626 ns | fast_cold, 50% (least) | met |
+| Dead time, 10 mismatch samples | 0.2 to 1.5 ns | 0.328 rising, 0.418 falling | typical, 50% | met |
+| Dead time rising, 10 mismatch samples, fast corners | 0.2 to 1.5 ns | 0.245 ns | fast_cold, 50% | met |
+| Gate-drive current, 50% duty | at most 14 mA | 5.04 mA | typical | met |
+| Power-down current, 105 C | at most 20 uA | 0.95 uA | fast_hot | met |
 | Wake-up, en to first sw edge | at most 200 ns | 152 ns | slow_hot | met |
-| Bias start-up | at most 120 ns | 98 ns | slow_hot | met |
-| Lone 1 ns pulse at sw (stretch) | at least 0.5 ns | 0.82 ns | slow_cold | met |
-| Coil peak, duty bench | under 1 A | 0.77 A | fast_cold, 50% | met |
-| Coil peak, wake bench | under 1 A | 0.51 A | fast_cold | met |
-| sw crossings of 50% per period | exactly 2 | 4 | slow_cold, 10% | missed, pending |
-| Duty bench start, valley change to clock 30 | at most 5 mA | 4.6 mA | typical, 10% | met |
-| Duty bench start, duty change to clock 30 | at most 0.2% | 0.14% | typical, 10% | met |
+| Bias start-up | at most 120 ns | 101 ns | slow_hot | met |
+| Lone 1 ns pulse at sw (stretch) | at least 0.5 ns | 1.26 ns | fast_cold | met |
+| Coil peak, duty bench | under 1 A | 0.70 A | fast_cold, 50% | met |
+| Coil peak, wake bench | under 1 A | 0.53 A | fast_cold | met |
+| sw crossings of 50% per period | exactly 2 | 4 | fast_hot, 10% | missed, pending |
+| Duty bench start, valley change to clock 39 | at most 5 mA | 0.61 mA | slow_hot, 90% | met |
+| Duty bench start, duty change to clock 39 | at most 0.2% | 0.015% | typical, 90% | met |
+| Power-up, gh from vin and gl, vdd absent | at most 0.5 V | 82 uV and 17 uV | slow_hot, fast_hot | met |
+| Power-up, coil current | at most 10 mA | 34.9 mA | fast_hot, both latches on | missed, pending |
+| Power-up, rails and side latches from off | at most 0.5 V | 3.7 uV | fast_hot | met |
+| Disable inside the hold, en to high side off | at most 5 ns | 2.86 ns | slow_hot | met |
+| Disable inside the hold, coil peak | under 1 A | 0.59 A | fast_hot | met |
 | Nonlinearity, model agreement, sequencer rows | | | | not built, pending |
+
+The planted fault of the macro (the bias start-up left ungated) fails power_down, so the faults check passes.
+
+The averaged output is recorded against duty on the schematic in "Averaged output against duty" (doc/linearity.md, `make linearity`). With the correction its endpoint nonlinearity is 0.33 to 0.51% of vin at typical, slow_cold, fast_cold and fast_hot, and 2.35% at slow_hot, where 10% to 12% duty give the same output. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed slow_hot.
+
+The drawn core (signoff/core.toml) passes DRC and LVS for both cells, its extraction runs, the level shifter's four delay rows and the dead-time generator's two turn-on rows are met at every corner on the extracted netlists, and the planted fault (a MIM of dead_time left open) is caught by LVS. The dead-time generator's turn-off rows are missed and pending (1.1 to 2.9 ns against 0.3 ns), because its turn-off paths carry the correction's hold and the low side's lag by design.
+
+signoff/pending lists every item that is still open, each with its best figure and its reason.
+
+sw swings below pgnd and above vin in the dead times, through the switches' body diodes. In the schematic runs of the first circuit it reached -1.0 to -1.8 V in the falling dead time, and at 20% to 90% duty it overshot vin by up to 1.6 V in the rising one. These swings were not measured again on the present design.
 
 The on-resistance of the switch arrays at typical (vgs 3.3 V, 25 C) is 0.69 ohm for switch_hs and 0.70 ohm for switch_ls, from benches/blocks/switch_tb.sp.
 
-One duty run (typical, 50% duty, thirteen clocks) takes about 22 s on one thread and one wake run (typical, 320 ns) about 96 s, measured by rerunning the decks of that signoff run with ngspice alone.
+### Run time
+
+That signoff run took 13 minutes on 8 cores with six simulations at once (10 minutes within `.ci/run`), and `signoff run signoff/core.toml` about 3 minutes. With six runs sharing the machine, one duty run (13 clocks) took about 35 s, a steady run (40 clocks) 95 s, a wake run 120 s, a disable run 100 s, a pulse run 22 s, a powerup run 8 s and a powerdown run 5 s.
+
+The whole of `.ci/run` (build, tests, both sign-off runs) took 11 minutes 51 seconds on 8 cores, on a clean clone with an empty HOME.
 
 ## Getting started
 
-You need the SKY130 PDK under PDK_ROOT (default /opt/pdk), xschem, ngspice, Yosys, tclsh and `signoff`, the project's sign-off command. On a fresh machine:
+You need the SKY130 PDK under PDK_ROOT (default /opt/pdk), xschem, ngspice, Yosys, Magic, Netgen, KLayout, tclsh and `signoff`, the project's sign-off command. On a fresh machine:
 
 ```
-make          # netlist every view, write the coil model and the sequencer, simulate the macro at typical
+make          # netlist every view, write the coil model, the sequencer and the core layout, simulate the macro at typical
 make test     # build everything, run the project's tests, signoff run on each configuration, print signoff/pending
 ```
 
-`make steady` runs the duty bench on to thirty clocks at typical and slow_hot, and `make clean` removes build/.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is on the list of open items in signoff/pending, which `make test` prints.
 .ci/run installs what the build uses and calls `make test`.
+
+Longer runs are make targets whose results are kept in doc/:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make steady` | the steady bench at 10%, 20%, 50% and 90% duty, typical and slow_hot | the steady rows |
+| `make linearity` | steady averages of sw at 11 duties and five corners, about 16 minutes | doc/linearity.md |
+| `make crossings` | every block bench and the duty bench at the crossings of the ranges, about 2 minutes | doc/crossings.md |
+| `make plot` | the picture of the drawn core from its GDS | doc/core.png |
+
+`make clean` removes build/.
 
 ## Benches
 
 | Bench | Deck | What it shows |
 |---|---|---|
-| duty | benches/duty.sp | duty error, delays, dead times, drive current, valley, crossings, coil peak over clocks 11 and 12 |
-| steady | benches/steady.sp | the duty bench run to thirty clocks, clocks 11 and 12 against 28 and 29 |
+| duty | benches/duty.sp | duty error (magnitude and sign), delays, dead times, drive current, valley, crossings and coil peak over clocks 11 and 12, from a start that is steady at every duty |
+| steady | benches/steady.sp | the duty bench run to 40 clocks, clocks 11 and 12 against 38 and 39 |
 | wake | benches/wake.sp | en to first sw edge, bias settling and coil peak, with the sequencer at transistor level |
-| powerdown | benches/powerdown.sp | supply current with en low at 105 C, output at 0 V and at vin |
+| powerdown | benches/powerdown.sp | supply current with en low at 105 C, output at 0 V, at vin and at the sw sense trip |
+| powerup | benches/powerup.sp | vin and vdrv ramped with vdd at 0 V, the latches started in each of their four states, then vdd ramped with en low |
+| disable | benches/disable.sp | en falling inside the correction's hold at 10% duty, to the high side off |
 | pulse | benches/pulse.sp | width at sw of a lone 1 ns pwm pulse |
+| linearity | benches/linearity.sp | the averaged sw of the last four of 40 clocks, for `make linearity` |
+| shifter | benches/shifter.sp | the level shifter's delay per edge, for signoff/core.toml |
+| dead_time | benches/dead_time.sp | the dead-time generator's turn-off and turn-on edges in the macro, for signoff/core.toml |
 
-benches/measure.inc holds the duty measurements, and tests/measure.test runs them on the synthetic waveforms in tests/cases/. benches/blocks/ has one bench for each block, run by hand at a corner. The design notes are in doc/: design_review.rst keeps the review findings and what covers them, failures/ has a note for each design failure, and attempts/ records the attempts on a row that is still missed.
+benches/measure.inc holds the duty measurements, and tests/measure.test runs them on the synthetic waveforms in tests/cases/. benches/linearity.tcl computes the endpoint and best-fit nonlinearity, tested by tests/linearity.test. benches/blocks/ has a bench for each block, which benches/blocks.toml runs at any corner or crossing, for example `signoff sim benches/blocks.toml bias --corner slow_hot --samples 0`.
+
+## Drawn core
+
+The level shifter and the dead-time generator are drawn by one Magic Tcl script, layout/core.tcl, which `make` runs. signoff/core.toml judges their DRC, LVS and extraction and holds their own delay rows. The macro benches simulate the extracted level shifter. dead_time is drawn and matches its schematic, but on its extraction the macro missed its duty rows at four of fifteen points even after a resizing, so the macro benches keep its schematic for now (doc/failures/dead_time-extracted-wiring.md).
+
+| Cell | Area | Devices | Wiring |
+|---|---|---|---|
+| level_shifter | 12,960 um2 | 43 | 655 fF |
+| dead_time | 47,626 um2 | 187 | about 2.4 pF |
+
+![Drawn core](doc/core.png)
+
+## Design notes
+
+The design notes are in doc/: correction.md describes the pulse-width correction, level_shifter.md the level shifter and its vdd-absent hold, core.md the drawn core, linearity.md and crossings.md the long runs, and design_review.rst the review findings and what covers them. failures/ has a note for each design failure, and attempts/ records the attempts on a row that is still missed.

@@ -11,7 +11,7 @@ The picture is drawn from the two GDS files by layout/plot.py. You can redraw it
 | Cell | Size | Area | Devices | Wiring (extracted) |
 |---|---|---|---|---|
 | level_shifter | 91.1 x 142.3 um | 12,960 um2 | 43 | 655 fF |
-| dead_time | 147.1 x 300.8 um | 44,251 um2 | 187 | 2,357 fF |
+| dead_time | see the GDS | 47,626 um2 | 187 | about 2.4 pF |
 
 The level shifter is described in the Layout section of "Level shifter". dead_time has the ports of its schematic, each labelled on its metal3 spine in the top cell.
 
@@ -73,19 +73,24 @@ The dead-time bench (benches/dead_time.sp) is the macro's own duty bench at 50% 
 
 The turn-off limits are the turn-off path's budget. The turn-on window comes from the dead-time limit of 0.2 to 1.5 ns at the switch gates. The buffers only ever shorten the generator's turn-on edge on its way to the gates. At the fast corners, where the edge is shortest, they take up to 0.15 ns off the rising edge of sw and up to 0.05 ns off the falling one (schematic, the bench's gate_rise_ns and gate_fall_ns), so these are added to the 0.2 ns minimum.
 
-| Corner | off_hs, schematic | off_hs, extracted | off_ls, schematic | off_ls, extracted | on_hs, schematic | on_hs, extracted | on_ls, schematic | on_ls, extracted |
-|---|---|---|---|---|---|---|---|---|
-| typical | 1.041 | no value | 0.810 | no value | 0.488 | no value | 0.442 | no value |
-| slow_cold | 1.220 | no value | 0.860 | no value | 0.553 | no value | 0.494 | no value |
-| slow_hot | 1.342 | no value | 1.131 | no value | 0.646 | no value | 0.599 | no value |
-| fast_cold | 0.866 | 2.148 | 0.610 | 1.106 | 0.374 | 0.536 | 0.331 | 0.532 |
-| fast_hot | 0.894 | 3.012 | 0.808 | 1.445 | 0.439 | 0.624 | 0.412 | 0.589 |
+The figures below come from `signoff run signoff/core.toml` on the final design, on the extracted netlists (ns):
 
-All figures are in ns. The schematic figures come from `signoff sim signoff/core.toml dead_time --schematic` at each corner. Where the extracted run gives no value, the high side stays held and hs_on never falls (see below).
+| Corner | off_hs | off_ls | on_hs | on_ls |
+|---|---|---|---|---|
+| typical | 2.294 | 1.492 | 0.737 | 0.705 |
+| slow_cold | 2.845 | 1.617 | 0.863 | 0.853 |
+| slow_hot | 2.859 | 2.095 | 0.967 | 0.917 |
+| fast_cold | 1.950 | 1.126 | 0.571 | 0.554 |
+| fast_hot | 1.912 | 1.470 | 0.661 | 0.620 |
 
-samdriv.toml simulates the extracted level_shifter in every macro bench. dead_time stays a schematic there, because on its extracted netlist the duty bench gives no sw edge in the measured periods at typical 50% and slow_hot 10% (`signoff sim signoff/samdriv.toml duty --samples 0` with dead_time's layout key, on the dead_time of that run). signoff/pending lists what is left.
+Both turn-on rows are met at every corner. Both turn-off rows are missed: the high side's path includes the hold of the pulse-width correction by design, and the low side's path the two lag inverters that centre the duty error against it, so neither is the plain gate path that the 0.15 and 0.3 ns budget was written for. signoff/pending lists them. An earlier state of the design, before the hold was closed at the end of the clear, left the high side held for good on the extracted core at typical, slow_cold and slow_hot (see Known problems).
+
+samdriv.toml simulates the extracted level_shifter in every macro bench. dead_time stays a schematic there, because on its extracted netlist the duty rows are missed. With the state of dead_time just before MO9h was added, the duty bench gave +4.56% at typical and 50% and +12.9% at slow_hot and 10% (`signoff sim signoff/samdriv.toml duty --samples 0` with dead_time's layout key). A resizing for the wiring, tried afterwards, still missed four of fifteen points (doc/failures/dead_time-extracted-wiring.md). signoff/pending lists what is left.
 
 ## Known problems
+
+The first two items below were seen on the earlier state of dead_time named above.
+
 
 - The high side is held for good on the extracted core at typical, slow_cold and slow_hot. The divider on sw (t_swx) is held at 0 V while t_clear is high, and t_clear falls through a stack of two 2 um PMOS (t_clearb) and an inverter after ls_on falls. gl falls through buffer_ls at about the same time, and the node swings at once at 50% duty. On the schematic at typical, t_clear falls 0.06 ns after sw has risen, and the divider survives only because its reset device is weak. On the extracted core (62 fF of wiring on t_clearb, 17 fF on t_clear) it falls about 1.5 ns after sw has risen, so the sense misses the rise. The hold then waits for the overflow detector, which cannot trip while the discharge runs, and hs_on stays high. In copies of the final extraction, a quarter of the wiring on t_clearb and t_clear (about 20 fF together) still leaves the high side held at typical, and only with none does the bench run. The placements tried here (timer rows of 25 to 90 um, the clear gates in the sense rows, the t_clearb loads there too) left 53 to 70 fF on t_clearb. The fix belongs in the circuit: the clear must release well before gl falls.
 - The turn-off path is 0.8 to 1.3 ns on the schematic at 50% duty, against 0.15 ns typical and 0.3 ns worst. The high side's path includes the hold of the pulse-width correction and the low side's the two lag inverters, and both take most of that time. The extracted core adds wiring to both (hold and lag nodes carry 30 to 90 fF).
