@@ -87,7 +87,7 @@ The on-resistance of the switch arrays at typical (vgs 3.3 V, 25 C) is 0.69 ohm 
 
 ### Run time
 
-That signoff run took 13 minutes on 8 cores with six simulations at once (10 minutes within `.ci/run`), and `signoff run signoff/core.toml` about 3 minutes. With six runs sharing the machine, one duty run (13 clocks) took about 35 s, a steady run (40 clocks) 95 s, a wake run 120 s, a disable run 100 s, a pulse run 22 s, a powerup run 8 s and a powerdown run 5 s.
+That signoff run took 13 minutes on 8 cores with six simulations at once (10 minutes within `.ci/run`), and `signoff run signoff/core.toml` about 1.5 minutes within `.ci/run`. With six runs sharing the machine, one duty run (13 clocks) took about 35 s, a steady run (40 clocks) 95 s, a wake run 120 s, a disable run 100 s, a pulse run 22 s, a powerup run 8 s and a powerdown run 5 s.
 
 The whole of `.ci/run` (build, tests, both sign-off runs) took 11 minutes 51 seconds on 8 cores, on a clean clone with an empty HOME.
 
