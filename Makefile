@@ -99,8 +99,8 @@ crossings: views
 	done | xargs -P 4 -L 1 sh -c 'name=$$0@$$1$${3:+_$$3}; echo "crossings: $$name"; \
 	  signoff sim benches/blocks.toml $$0 --corner $$1 --samples 0 $$2 $$3 --out $(BUILD)/crossings/$$name \
 	  >$(BUILD)/crossings/$$name.log 2>&1 || echo "crossings: $$name failed"'
-	tclsh benches/crossings.tcl $(BUILD)/crossings >$(BUILD)/crossings/table.md
-	@cat $(BUILD)/crossings/table.md
+	@tclsh benches/crossings.tcl $(BUILD)/crossings >$(BUILD)/crossings/table.md; status=$$?; \
+	  cat $(BUILD)/crossings/table.md; exit $$status
 
 test: views unit signoff pending
 

@@ -99,3 +99,6 @@ dict for {bench rows} $tables {
     puts ""
 }
 puts stderr "crossings: [llength $logs] runs read, $failed without figures"
+if {$failed > 0} {
+    exit 1
+}

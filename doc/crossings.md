@@ -16,7 +16,7 @@ The five corners of the sign-off move process, supplies and temperature together
 make crossings
 ```
 
-This runs every bench of benches/blocks.toml (shifter, hold, bias, switch, buffer, sequencer) and the duty bench at 10%, 50% and 90% at each crossing through `signoff sim benches/blocks.toml`, four at a time, and writes build/crossings/table.md with benches/crossings.tcl, which reads the figures that each run printed. A run that prints no figure is listed as failed. dead_time has no bench of its own at the crossings: the duty bench drives it from the level shifter and loads it with the buffers, and its dead times and delays are in the duty table.
+This runs every bench of benches/blocks.toml (shifter, hold, bias, switch, buffer, sequencer) and the duty bench at 10%, 50% and 90% at each crossing through `signoff sim benches/blocks.toml`, four at a time, and writes build/crossings/table.md with benches/crossings.tcl, which reads the figures that each run printed. A run that prints no figure is listed as failed, and the target then exits with an error after writing the table. dead_time has no bench of its own at the crossings: the duty bench drives it from the level shifter and loads it with the buffers, and its dead times and delays are in the duty table.
 
 The duty bench picks the on-resistance of its output precharge from vin, so at a crossing whose vin belongs to another process family its start is a little off. Every figure below is read from clocks 11 and 12 as at the corners, and the steady bench was not run at the crossings.
 
