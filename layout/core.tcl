@@ -440,6 +440,7 @@ set pull_end [pfet_hv 0.42 2 1]
 foreach w {8 1 16 7 14} {set thin_p($w) [pfet_lv $w 0.15 1]}
 foreach w {8 1 5 6} {set thin_n($w) [nfet_lv $w 0.15 1]}
 mim 6
+mim 8
 
 # Rows of one channel, listed from the axis outwards
 proc channel {c} {
@@ -491,18 +492,17 @@ foreach group [list $logic_p $logic_n $detector_p $detector_n] {
     row_centre $kind $well $units $gap
 }
 
-# Capacitors on the thin drains, and the hold capacitor beside them
+# Capacitors on the thin drains, and a hold capacitor at each end
+# The hold MIMs are larger and sit 1 um further out to keep the row's spacing.
 set caps {}
 set pitch 11.0
-set x [expr {-$xaxis - 2.0 - $pitch / 2.0}]
-foreach net {xhp xhn hold} bottom {vss vss vdrv} {
-    lappend caps [list $x $net $bottom 6]
-    set x [expr {$x - $pitch}]
-}
-set x [expr {$xaxis + 2.0 + $pitch / 2.0}]
-foreach net {xlp xln} {
-    lappend caps [list $x $net vss 6]
-    set x [expr {$x + $pitch}]
+foreach side {-1 1} drains {{xhp xhn} {xlp xln}} {
+    set x [expr {$side * ($xaxis + 2.0 + $pitch / 2.0)}]
+    foreach net $drains {
+        lappend caps [list $x $net vss 6]
+        set x [expr {$x + $side * $pitch}]
+    }
+    lappend caps [list [expr {$x + $side * 1.0}] hold vdrv 8]
 }
 mim_row $caps {}
 finish level_shifter {pwm left run left hs_p left hs_n left ls_p right ls_n right vdd left vdrv left vss left}

@@ -262,7 +262,12 @@ C {lab_pin.sym} 380 1900 0 0 {name=l158 lab=vdd}
 C {lab_pin.sym} 420 1930 0 0 {name=l159 lab=hold}
 C {lab_pin.sym} 420 1900 0 0 {name=l160 lab=vdrv}
 T {MR: 0.42/20 with its gate at vdd, under 0.25 uA once vdd is up and 1.6 uA at most while vdd passes the trip} 360 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1900 0 0 {name=CH model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1900 0 0 {name=CHh model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 1870 0 0 {name=l161 lab=hold}
 C {lab_pin.sym} 800 1930 0 0 {name=l162 lab=vdrv}
-T {CH: MIM 6 x 6 um, lifts hold with a fast vdrv ramp, which MR is too weak to follow below about 1.4 V} 760 1950 0 0 0.2 0.2 {}
+T {CHh: MIM 8 x 8 um, lifts hold with a fast vdrv ramp, which MR is too weak to follow below about 1.4 V.
+With CHl it must keep hold above 0.8 vdrv against about 45 fF of drawn load, or both sides start on} 760 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1900 0 0 {name=CHl model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1870 0 0 {name=l163 lab=hold}
+C {lab_pin.sym} 1600 1930 0 0 {name=l164 lab=vdrv}
+T {CHl: MIM 8 x 8 um, as CHh, at the other end of the MIM row} 1560 1950 0 0 0.2 0.2 {}
