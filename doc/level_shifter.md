@@ -20,9 +20,9 @@ The requests are hs_req = pwm and run, ls_req = not pwm and run. A rising reques
 
 ## vdd-absent hold
 
-While vdrv is up and vdd is missing, the hold node follows vdrv and two nfet_g5v0d10v5 devices (MHh, MHl) pull both true rails low, so both channels read off, gh sits at vin, gl at vss, and the dead_time side latches read the off state. A 0.42/20 um PMOS with its gate at vdd lifts hold, a 2/1 um NMOS with its gate at vdd pulls it down once vdd passes about 1 V, and a 6 x 6 um MIM from hold to vdrv lifts hold during a fast vdrv ramp, before the PMOS can. Devices of the same size as MHh, with their gates at vss, load the complement rails, so the four rails carry the same load.
+While vdrv is up and vdd is missing, the hold node follows vdrv and two nfet_g5v0d10v5 devices (MHh, MHl) pull both true rails low, so both channels read off, gh sits at vin, gl at vss, and the dead_time side latches read the off state. A 0.42/20 um PMOS with its gate at vdd lifts hold, a 2/1 um NMOS with its gate at vdd pulls it down once vdd passes about 1 V, and two 8 x 8 um MIMs from hold to vdrv (CHh, CHl) lift hold during a fast vdrv ramp, before the PMOS can. The MIMs must keep hold near 0.85 vdrv against the drawn node's wiring (23 fF to vss), because the true rails must fall before vdrv reaches about 0.95 V, where the gate buffers begin to work. A single 6 x 6 um MIM lifted hold to only 0.69 vdrv on the extracted netlist and let both switches conduct at fast_hot, as the failure note "vdd-absent hold loaded by its drawn wiring" describes. Devices of the same size as MHh, with their gates at vss, load the complement rails, so the four rails carry the same load.
 
-You can check the hold with benches/blocks/level_shifter_hold_tb.sp, which ramps vdd up and down at 1 V/us with run low (`signoff sim benches/blocks.toml hold --corner typical --samples 0`). The figures below come from that bench on the schematic, run by hand at each process, vdrv and temperature before it took its corners from benches/blocks.toml.
+You can check the hold with benches/blocks/level_shifter_hold_tb.sp, which ramps vdd up and down at 1 V/us with run low (`signoff sim benches/blocks.toml hold --corner typical --samples 0`). The figures below come from that bench on the schematic with the earlier single 6 x 6 um MIM, run by hand at each process, vdrv and temperature before it took its corners from benches/blocks.toml. They were not rerun with the two 8 x 8 um MIMs, and the larger capacitance will make hold return later on a fast vdd fall.
 
 | Process, vdrv, temperature | hold lets go (vdrv/2) | hold under 0.3 V | vdrv current, vdd up | vdrv current, vdd at 0 V |
 |---|---|---|---|---|
@@ -49,22 +49,22 @@ The delay runs from pwm at vdd/2 to the falling rail at vdrv/2, taking the later
 
 The latch flips on both edges at every corner and at the crossing. At the crossing the duty bench (schematic, 50% duty) gives a delay of 1.42 ns rising and 1.61 ns falling.
 
-The powerup bench (benches/powerup.sp) ramps vin and vdrv from 0 to 3.6 V in 1 us with vdd at 0 V, then ramps vdd to its corner value with en and run low. The shifter latches and the dead_time side latches start in each of four states (state 3 both on, 2 the high side alone, 1 the low side alone, 0 neither). Over the five corners and four states (schematic):
+The powerup bench (benches/powerup.sp) ramps vin and vdrv from 0 to 3.6 V in 1 us with vdd at 0 V, then ramps vdd to its corner value with en and run low. The shifter latches and the dead_time side latches start in each of four states (state 3 both on, 2 the high side alone, 1 the low side alone, 0 neither). Over the five corners and four states, with the extracted shifter and the other blocks as schematics (`signoff sim signoff/samdriv.toml powerup --samples 0 --at state=0,1,2,3`):
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| gh_margin_v, vin - gh once vdrv has passed 3.0 V | 0.5 V | 82 uV | slow_hot, state 2 |
-| gl_margin_v, gl once vdrv has passed 3.0 V | 0.5 V | 16 uV | fast_hot, state 0 |
-| coil_ma, largest coil current | 10 mA | 1.18 mA | fast_cold, state 2 |
-| hold_error_v, rails and side latches from the off state before vdd rises | 0.5 V | 6 uV | fast_hot, state 2 |
+| gh_margin_v, vin - gh once vdrv has passed 3.0 V | 0.5 V | 82 uV | slow_hot, state 1 |
+| gl_margin_v, gl once vdrv has passed 3.0 V | 0.5 V | 17 uV | fast_hot, state 2 |
+| coil_ma, largest coil current | 10 mA | 1.07 mA | fast_cold, state 2 |
+| hold_error_v, rails and side latches from the off state before vdd rises | 0.5 V | 3.7 uV | fast_hot, state 3 |
 
 One powerup run takes about 3.7 s on one thread with its 1 ns step, and one shifter run on the extracted netlist about 11 s.
 
 ## Layout
 
-layout/core.tcl draws level_shifter in Magic from the kit's device generators, and `make layout` writes build/layout/level_shifter.gds. The two channels are mirror images about a vertical axis. Each channel has a row of latch PMOS, a row of cascodes with the hold device and its load device at the two ends, and a row of thin input devices. The cascodes and the input devices of a channel are split into four 10 um units each and interdigitated (A B B A A B B A). Every device row ends in a dummy at both sides and sits in its own guard ring. The input logic and the detector rows lie below the channels, centred on the axis, with the high-side gates on the left and the low-side gates on the right, and the five MIMs sit in one row at the bottom. Nets run on metal2 tracks beside each row and join on metal3 spines next to the axis, high-side nets on the left and low-side nets on the right. Every port is labelled on its metal3 spine in the top cell.
+layout/core.tcl draws level_shifter in Magic from the kit's device generators, and `make layout` writes build/layout/level_shifter.gds. The two channels are mirror images about a vertical axis. Each channel has a row of latch PMOS, a row of cascodes with the hold device and its load device at the two ends, and a row of thin input devices. The cascodes and the input devices of a channel are split into four 10 um units each and interdigitated (A B B A A B B A). Every device row ends in a dummy at both sides and sits in its own guard ring. The input logic and the detector rows lie below the channels, centred on the axis, with the high-side gates on the left and the low-side gates on the right, and the six MIMs sit in one row at the bottom, the two hold MIMs at its ends. Nets run on metal2 tracks beside each row and join on metal3 spines next to the axis, high-side nets on the left and low-side nets on the right. Every port is labelled on its metal3 spine in the top cell.
 
-`signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction (capacitance only), and the four delay rows at the five corners. The shifter is 12,960 um2 and carries 655 fF of wiring. Every macro bench in samdriv.toml simulates this extraction. dead_time is drawn by the same script, as described in "Drawn core".
+`signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction (capacitance only), and the four delay rows at the five corners. The shifter is 14,252 um2 and carries 676 fF of wiring, 23 fF of it from hold to vss. Every macro bench in samdriv.toml simulates this extraction. dead_time is drawn by the same script, as described in "Drawn core".
 
 ## What is not covered
 
