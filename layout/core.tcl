@@ -812,6 +812,16 @@ foreach row $centre {
     row_centre $kind $well $units $gap
 }
 mim_row [places $mim_timer $xouter] {}
+
+# Label the probed inner nets on a spine via each, so that the extracted
+# netlist keeps the names that the edge bench reads even where LVS fails
+foreach net {h_reqb t_holdb l_reqb l_reqbd} {
+    set crossing [lsearch -inline -index 0 $crossings $net]
+    if {$crossing eq ""} {error "probe $net has no spine"}
+    lassign $crossing net side x y
+    box [format %.3fum [expr {$x - 0.2}]] [format %.3fum [expr {$y - 0.15}]] [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$y + 0.15}]]
+    label $net c metal3
+}
 finish dead_time [concat {*}[lmap net $ports {list $net [expr {[spine_x $net left] ne "" ? "left" : "right"}]}]]
 
 quit -noprompt
