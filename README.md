@@ -77,7 +77,7 @@ The planted fault of the macro (the bias start-up left ungated) fails power_down
 
 The averaged output is recorded against duty on the schematic in "Averaged output against duty" (doc/linearity.md, `make linearity`). With the correction its endpoint nonlinearity is 0.33 to 0.51% of vin at typical, slow_cold, fast_cold and fast_hot, and 2.35% at slow_hot, where 10% to 12% duty give the same output. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed slow_hot.
 
-The drawn core (signoff/core.toml) passes DRC and LVS for both cells, its extraction runs, the level shifter's four delay rows and the dead-time generator's two turn-on rows are met at every corner on the extracted netlists, and the planted fault (a MIM of dead_time left open) is caught by LVS. The dead-time generator's turn-off rows are missed and pending (1.1 to 2.9 ns against 0.3 ns), because its turn-off paths carry the correction's hold and the low side's lag by design.
+The drawn core (signoff/core.toml) passes DRC and LVS for both cells, its extraction runs, the level shifter's four delay rows and the dead-time generator's two turn-on rows are met at every corner on the extracted netlists, and the planted fault (a MIM of dead_time left open) is caught by LVS. The dead-time generator's turn-off rows judge the turn-off path apart from the correction's hold and the low side's lag. They are met at three corners and missed and pending at typical (0.205 and 0.272 ns against 0.15 ns) and slow_hot (0.314 and 0.393 ns against 0.3 ns), where the output stacks are too weak for the wiring on hs_on and ls_on and the low side's last lag inverter is too weak for its load (see "Drawn core", Known problems).
 
 signoff/pending lists every item that is still open, each with its best figure and its reason.
 
