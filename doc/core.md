@@ -13,7 +13,7 @@ The picture is drawn from the two GDS files by layout/plot.py. You can redraw it
 | level_shifter | 91.1 x 142.3 um | 12,960 um2 | 43 | 655 fF |
 | dead_time | see the GDS | 47,626 um2 | 187 | about 2.4 pF |
 
-The level shifter is described in the Layout section of "Level shifter". dead_time has the ports of its schematic, each labelled on its metal3 spine in the top cell. The inner nets that the dead-time bench probes (h_reqb, t_holdb, l_reqb, l_reqbd) are labelled the same way, and they are no ports.
+The level shifter is described in the Layout section of "Level shifter". dead_time has the ports of its schematic, each labelled on its metal3 spine in the top cell. The inner nets that the dead-time bench probes (h_reqb, t_holdb, l_reqb, l_reqbd) are labelled the same way, so the extracted netlist keeps their names even where LVS fails. They are no ports.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -75,8 +75,6 @@ The dead-time bench (benches/dead_time.sp) is the macro's own duty bench at 50% 
 | hold_ns | h_reqb rising to t_holdb rising | none |
 | lag_ns | l_reqb rising to l_reqbd rising | none |
 
-The bench probes h_reqb, t_holdb, l_reqb and l_reqbd inside dead_time. The layout script labels these four nets on their metal3 spines, so the extracted netlist keeps their names even where LVS fails.
-
 The turn-off limits are the turn-off path's budget, which asks for the two sides to match as well. The turn-on window comes from the dead-time limit of 0.2 to 1.5 ns at the switch gates. The buffers only ever shorten the generator's turn-on edge on its way to the gates. At the fast corners, where the edge is shortest, they take up to 0.15 ns off the rising edge of sw and up to 0.05 ns off the falling one (schematic, the bench's gate_rise_ns and gate_fall_ns), so these are added to the 0.2 ns minimum.
 
 The figures below come from `signoff run signoff/core.toml` on the design with the probe labels, on the extracted netlists (ns):
@@ -89,7 +87,7 @@ The figures below come from `signoff run signoff/core.toml` on the design with t
 | fast_cold | 0.135 | 0.203 | 0.571 | 0.554 | 1.950 | 1.126 | 1.551 | 0.808 |
 | fast_hot | 0.225 | 0.286 | 0.661 | 0.620 | 1.912 | 1.470 | 1.342 | 1.037 |
 
-On the schematic (`signoff sim signoff/core.toml dead_time --schematic`, one run per corner) the path is 0.161 ns (high side) and 0.196 ns (low side) at typical, and 0.230 and 0.280 ns at slow_hot.
+On the schematic (`signoff sim signoff/core.toml dead_time --schematic`, one run at each of typical and slow_hot) the path is 0.161 ns (high side) and 0.196 ns (low side) at typical, and 0.230 and 0.280 ns at slow_hot.
 
 Both turn-on rows are met at every corner. Both turn-off paths miss 0.3 ns at slow_hot and 0.15 ns at typical, and meet 0.3 ns at the other three corners. The low side's path is 0.06 to 0.09 ns slower than the high side's at every corner. Known problems gives the causes, and signoff/pending lists the rows. An earlier state of the design, before the hold was closed at the end of the clear, left the high side held for good on the extracted core at typical, slow_cold and slow_hot (see Known problems).
 
