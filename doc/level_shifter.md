@@ -22,17 +22,17 @@ The requests are hs_req = pwm and run, ls_req = not pwm and run. A rising reques
 
 While vdrv is up and vdd is missing, the hold node follows vdrv and two nfet_g5v0d10v5 devices (MHh, MHl) pull both true rails low, so both channels read off, gh sits at vin, gl at vss, and the dead_time side latches read the off state. A 0.42/20 um PMOS with its gate at vdd lifts hold, a 2/1 um NMOS with its gate at vdd pulls it down once vdd passes about 1 V, and two 8 x 8 um MIMs from hold to vdrv (CHh, CHl) lift hold during a fast vdrv ramp, before the PMOS can. The MIMs must keep hold near 0.85 vdrv against the drawn node's wiring (23 fF to vss), because the true rails must fall before vdrv reaches about 0.95 V, where the gate buffers begin to work. A single 6 x 6 um MIM lifted hold to only 0.69 vdrv on the extracted netlist and let both switches conduct at fast_hot, as the failure note "vdd-absent hold loaded by its drawn wiring" describes. Devices of the same size as MHh, with their gates at vss, load the complement rails, so the four rails carry the same load.
 
-You can check the hold with benches/blocks/level_shifter_hold_tb.sp, which ramps vdd up and down at 1 V/us with run low (`signoff sim benches/blocks.toml hold --corner typical --samples 0`). The figures below come from that bench on the schematic with the earlier single 6 x 6 um MIM, run by hand at each process, vdrv and temperature before it took its corners from benches/blocks.toml. They were not rerun with the two 8 x 8 um MIMs, and the larger capacitance will make hold return later on a fast vdd fall.
+You can check the hold with benches/blocks/level_shifter_hold_tb.sp, which ramps vdd up and down at 1 V/us with run low (`signoff sim benches/blocks.toml hold --corner typical --samples 0`). The figures below come from that bench on the schematic with the two 8 x 8 um MIMs, one run per corner of benches/blocks.toml.
 
-| Process, vdrv, temperature | hold lets go (vdrv/2) | hold under 0.3 V | vdrv current, vdd up | vdrv current, vdd at 0 V |
-|---|---|---|---|---|
-| tt, 3.3 V, 25 C | 0.95 V | 0.99 V | 0.06 uA | 0.04 nA |
-| ss, 3.6 V, -40 C | 1.07 V | 1.11 V | 0.10 uA | 0.02 nA |
-| ss, 3.0 V, 105 C | 0.90 V | 0.94 V | 0.02 uA | 0.9 nA |
-| ff, 3.6 V, -40 C | 0.99 V | 1.02 V | 0.21 uA | 0.03 nA |
-| ff, 3.6 V, 105 C | 0.84 V | 0.88 V | 0.23 uA | 4.0 nA |
+| Corner | hold lets go (vdrv/2) | hold under 0.3 V | hold returns on a vdd fall | vdrv current, vdd up | vdrv current, vdd at 0 V |
+|---|---|---|---|---|---|
+| typical | 1.02 V | 1.08 V | 0.34 V | 0.07 uA | 0.04 nA |
+| slow_cold | 1.12 V | 1.17 V | 0.24 V | 0.01 uA | 0.02 nA |
+| slow_hot | 0.98 V | 1.05 V | 0.01 V | 0.03 uA | 0.9 nA |
+| fast_cold | 1.04 V | 1.09 V | 0.60 V | 0.20 uA | 0.03 nA |
+| fast_hot | 0.91 V | 0.97 V | 0.35 V | 0.22 uA | 2.8 nA |
 
-The currents are those of the whole shifter with run low. While vdd passes the trip, the hold PMOS alone carries at most 1.6 uA (ff, 3.6 V, -40 C, measured with a meter in its source in a copy of the netlist). On a vdd fall of 1 V/us, hold returns at vdd 0.40 to 0.77 V, later than on a slow fall, because the PMOS charges the MIM slowly. The latch keeps its state until then. The power-down bench at 105 C gives 0.94 uA for the whole macro at fast_hot (schematic).
+The currents are those of the whole shifter with run low. While vdd passes the trip, the hold PMOS alone carries at most 1.6 uA (ff, 3.6 V, -40 C, measured with a meter in its source in a copy of the netlist). On a vdd fall of 1 V/us, hold returns late, at vdd 0.60 V at fast_cold and only near 0 V at slow_hot, because the weak PMOS must charge both MIMs. The latch keeps its state until then, so drop en before vdd when you power down. The power-down bench at 105 C gives 0.94 uA for the whole macro at fast_hot (schematic).
 
 ## Results
 
