@@ -20,8 +20,8 @@ CHARGE_UNITS = 3
 LAG_N = 0.7
 DISCHARGE_UNITS = 7
 TIMER_W, TIMER_L = 5, 5
-SENSE_W, SENSE_L = 5.5, 5.5
-DIVIDER_W, DIVIDER_L = 3, 3
+SENSE_W, SENSE_L = 7.5, 7.5
+DIVIDER_W, DIVIDER_L = 2, 2
 
 ROW = 140
 COLUMN = 220
@@ -152,13 +152,15 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
     x = d.inverter(x, y, "%snb" % p, x_n, n("nb"), 8, 2,
                    "8 um lifts X_nb fast on the falling X_n (turn-on edge)",
                    "2 um: X_nb falls once X_n is past mid-rail, so that the side latch flips in time for a 2 ns pulse")
-    x = d.inverter(x, y, "%spb" % p, x_p, n("pb"), 2, 1, "X_pb only feeds the side latch", "as MNnb, for a lighter load")
+    x = d.inverter(x, y, "%spb" % p, x_p, n("pb"), 4, 4, "X_pb only feeds the side latch",
+                   "4 um: a low trip, so that a short X_p pulse still sets the side latch")
 
     # side latch, which records which rail acts next
-    why = "side latch, 2 um: flips within 0.2 ns of the rail"
-    up, down = nand("%sls" % p, n("pb"), n("sb"), 2, 2, why, why)
+    why_p = "side latch, 4 um: flips within 0.2 ns of the rail"
+    why_n = "side latch, 8 um stacked: flips within 0.2 ns of the rail"
+    up, down = nand("%sls" % p, n("pb"), n("sb"), 4, 8, why_p, why_n)
     x = d.gate(x, y, up, down, n("s"))
-    up, down = nand("%slr" % p, n("nb"), n("s"), 2, 2, why, why)
+    up, down = nand("%slr" % p, n("nb"), n("s"), 4, 8, why_p, why_n)
     x = d.gate(x, y, up, down, n("sb"))
 
     # request: X_reqb = not (X_p or (X_sb and X_nb))
@@ -166,8 +168,8 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
                 ("p", [("p", "ME%s" % p, n("sb"), 16, 0.5, "in parallel with MF under MD"),
                        ("p", "MF%s" % p, n("nb"), 16, 0.5, "in parallel with ME under MD")])])
     down = ("p", [("n", "MA%s" % p, x_p, 1.5, 0.5, "holds X_reqb low while on; no edge uses it"),
-                  ("s", [("n", "MB%s" % p, n("sb"), 8, 0.5, "turn-on pull-down, stacked: 8 um"),
-                         ("n", "MC%s" % p, n("nb"), 8, 0.5, "turn-on pull-down, stacked: 8 um")])])
+                  ("s", [("n", "MB%s" % p, n("sb"), 12, 0.5, "turn-on pull-down, stacked: 12 um"),
+                         ("n", "MC%s" % p, n("nb"), 12, 0.5, "turn-on pull-down, stacked: 12 um")])])
     x = d.gate(x, y, up, down, n("reqb"))
     reqb = n("reqb")
     if not hold:
@@ -176,7 +178,7 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
         # hold, so that the duty error stays centred.
         x = d.inverter(x, y, "%sx1" % p, n("reqb"), n("rq1"), 4, LAG_N,
                        "4 um: the turn-on edge passes fast", "%s um: slow on the turn-off edge, the lag" % fmt(LAG_N))
-        x = d.inverter(x, y, "%sx2" % p, n("rq1"), n("reqbd"), 6, 6, "6 um lifts MO1 and MO3 on the turn-off edge",
+        x = d.inverter(x, y, "%sx2" % p, n("rq1"), n("reqbd"), 8, 6, "8 um lifts MO1 and MO3 on the turn-off edge",
                        "6 um: the turn-on edge passes fast")
         reqb = n("reqbd")
 
@@ -204,22 +206,22 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
     if hold:
         # While held, the delay alone turns hs_on on, so a request that has
         # already gone off still gives a held pulse rather than a runt.
-        request = ("p", [request, ("p", "MO8%s" % p, "t_holdb", 8, 0.5,
-                                   "8 um beside MO1: turn-on while held, after a short request")])
+        request = ("p", [request, ("p", "MO8%s" % p, "t_holdb", 16, 0.5,
+                                   "16 um beside MO1: turn-on while held, after a short request")])
     series = ("s", [("p", "MO5%s" % p, other_on, 48, 0.5,
                      "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
                     request,
                     ("p", "MO2%s" % p, n("donb"), 48, 0.5, "next to the output, as the delay's edge comes last")])
-    pulls = ("p", [("n", "MO3%s" % p, reqb, 20, 0.5, "turn-off pull-down, the timing edge: 20 um over MO7"),
+    pulls = ("p", [("n", "MO3%s" % p, reqb, 32, 0.5, "turn-off pull-down, the timing edge: 32 um over MO7"),
                    ("n", "MO4%s" % p, n("donb"), 2, 0.5, "holds X_on low while the delay runs")])
     if hold:
         up = ("p", [series, ("s", [("p", "MK1%s" % p, "t_holdb", 4, 0.5, "keeper, 4 um: holds hs_on high while held"),
                                    ("p", "MK2%s" % p, n("onb"), 4, 0.5, "keeper acts only once hs_on is high")])])
-        cut = ("n", "MO7%s" % p, "t_holdb", 24, 0.5, "cuts the pull-downs while held; 24 um under MO3")
+        cut = ("n", "MO7%s" % p, "t_holdb", 40, 0.5, "cuts the pull-downs while held; 40 um under MO3")
         pulls = ("p", [pulls[1][0], pulls[1][1]])
     else:
         up = series
-        cut = ("n", "MO7%s" % p, "vdrv", 24, 0.5, "always on: matches the high side's hold device in the stack")
+        cut = ("n", "MO7%s" % p, "vdrv", 40, 0.5, "always on: matches the high side's hold device in the stack")
     down = [("s", [pulls, cut]), ("n", "MO6%s" % p, other_on, 2, 0.5, "holds X_on low while the other side is on")]
     if hold:
         down.append(("n", "MK3%s" % p, n("onb"), 0.42, 1, "weak keeper: holds a low hs_on low while held"))
@@ -240,15 +242,15 @@ def timer(sh, y):
     # both channels off: both complement rails high, with run low or vdd absent
     up, down = nand("live", "hs_n", "ls_n", 1, 2, "minimum, no timing edge", "minimum, no timing edge")
     x = d.gate(x, y, up, down, "t_live")
-    x = d.inverter(x, y, "idle", "t_live", "t_idle", 1, 1, "minimum", "minimum")
+    x = d.inverter(x, y, "idle", "t_live", "t_idle", 4, 2, "4 um: drives the comparator header", "2 um")
 
     # clear while the low side's request is on or both channels are off
-    up = ("s", [("p", "MPclrb", "t_idle", 8, 0.5, "series pull-up, 8 um"),
-                ("p", "MPclra", "ls_on", 8, 0.5, "8 um, next to the output: the end of the clear closes the hold")])
+    up = ("s", [("p", "MPclrb", "t_idle", 16, 0.5, "series pull-up, 16 um"),
+                ("p", "MPclra", "ls_on", 16, 0.5, "16 um, next to the output: the end of the clear closes the hold")])
     down = ("p", [("n", "MNclra", "ls_on", 2, 0.5, "clear from ls_on, which swings fully at every duty"),
                   ("n", "MNclrb", "t_idle", 2, 0.5, "clear with both channels off, no bias needed")])
     x = d.gate(x, y, up, down, "t_clearb")
-    x = d.inverter(x, y, "clr", "t_clearb", "t_clear", 2, 1, "drives the clear switches", "drives the clear switches")
+    x = d.inverter(x, y, "clr", "t_clearb", "t_clear", 6, 3, "drives the clear switches", "drives the clear switches")
 
     # gl sense with a low trip, near the low side's threshold
     x = d.inverter(x, y, "gls", "gl", "t_glb", 4, 8, "4 um lifts t_glb in under 0.1 ns once gl is low",
@@ -265,8 +267,8 @@ def timer(sh, y):
     sh.label(x + 20, y, "t_swx")
     sh.label(x + 20, y + ROW, "vss")
     x += COLUMN + GAP
-    x = d.inverter(x, y, "swb", "t_swx", "t_swb", 2, 2, "2 um against MNswb: trip near 0.45 vdrv, so 0.65 vin at sw",
-                   "2 um: the sense edge")
+    x = d.inverter(x, y, "swb", "t_swx", "t_swb", 4, 4, "4 um against MNswb: trip near 0.45 vdrv, so 0.65 vin at sw",
+                   "4 um: the sense edge")
     x = d.inverter(x, y, "swh", "t_swb", "t_swh", 4, 2, "4 um: starts the discharge", "2 um")
 
     # done latch, set by sw high once gl is low, reset by the clear
@@ -279,12 +281,12 @@ def timer(sh, y):
 
     # charge from gl low until sw is high; the latch keeps it ended
     inputs = ("t_swb", "t_glb", "t_doneb", "t_clearb")
-    up = ("p", [("p", "MPchg%s" % tag, net, 4 if net == "t_swb" else 1, 0.5,
-                 "4 um: ends the charge" if net == "t_swb" else "minimum, no timing edge")
+    up = ("p", [("p", "MPchg%s" % tag, net, 8 if net == "t_swb" else 1, 0.5,
+                 "8 um: ends the charge" if net == "t_swb" else "minimum, no timing edge")
                 for tag, net in zip("abcd", inputs)])
     down = ("s", [("n", "MNchg%s" % tag, net, 6, 0.5, "stacked four: 6 um") for tag, net in zip("abcd", inputs)])
     x = d.gate(x, y, up, down, "t_chgb")
-    x = d.inverter(x, y, "chg", "t_chgb", "t_chg", 1, 1, "drives the steering switch", "drives the steering switch")
+    x = d.inverter(x, y, "chg", "t_chgb", "t_chg", 2, 2, "drives the steering switch", "drives the steering switch")
 
     # Local mirrors. The bias sees one vbn unit only, because the timer's
     # units on vbp and vbn slowed the bias start-up past its six clocks,
@@ -293,7 +295,7 @@ def timer(sh, y):
     d.draw(("p", "MPD", "t_pd", 4, 2, "local vbp diode, W4 L2 as the bias's"), x, y, "vdrv", "t_pd")
     sh.label(x + 20, y, "vdrv")
     sh.label(x + 20, y + ROW, "t_pd")
-    d.draw(("n", "MBN", "vbn", 2, 2, "one vbn unit, W2 L2 as the bias's diode"), x, y + ROW, "t_pd", "vss")
+    d.draw(("n", "MBN", "vbn", 4, 2, "two vbn units in one device, W4 L2"), x, y + ROW, "t_pd", "vss")
     sh.label(x + 20, y + 2 * ROW, "vss")
     d.draw(("p", "MBP", "t_pd", 4, 2, "copies the local unit into the vbn diode"), x + COLUMN, y, "vdrv", "t_nd")
     sh.label(x + COLUMN + 20, y, "vdrv")
@@ -333,8 +335,8 @@ def timer(sh, y):
     # that its turn-off lifts C_T by about 80 mV: without a charge the
     # comparator still reads C_T as above the trip, and the discharge
     # always crosses it from the same side.
-    up = ("s", [("p", "MPzra", "t_clear", 4, 0.5, "series pull-up, 4 um: the step's edge"),
-                ("p", "MPzrb", "t_rel", 4, 0.5, "series pull-up, 4 um")])
+    up = ("s", [("p", "MPzra", "t_clear", 8, 0.5, "series pull-up, 8 um: the step's edge"),
+                ("p", "MPzrb", "t_rel", 8, 0.5, "series pull-up, 8 um")])
     down = ("p", [("n", "MNzra", "t_clear", 2, 0.5, "restores C_T while cleared"),
                   ("n", "MNzrb", "t_rel", 2, 0.5, "restores C_T from the release on")])
     x = d.gate(x, y, up, down, "t_zerob")
@@ -344,9 +346,9 @@ def timer(sh, y):
     x += COLUMN + GAP
 
     # comparator, unstarved, off with both channels off
-    up = ("s", [("p", "MPcmh", "t_idle", 16, 0.5, "header, off with both channels off; 16 um beside MPcmp"),
-                ("p", "MPcmp", "t_ct", 8, 0.5, "unstarved, 8 um: the gm that sets its delay on a slow ramp")])
-    down = ("p", [("n", "MNcmp", "t_ct", 4, 0.5, "unstarved, 4 um: the gm that sets its delay on a slow ramp"),
+    up = ("s", [("p", "MPcmh", "t_idle", 32, 0.5, "header, off with both channels off; 32 um beside MPcmp"),
+                ("p", "MPcmp", "t_ct", 16, 0.5, "unstarved, 16 um: the gm that sets its delay on a slow ramp")])
+    down = ("p", [("n", "MNcmp", "t_ct", 8, 0.5, "unstarved, 8 um: the gm that sets its delay on a slow ramp"),
                   ("n", "MNcmo", "t_idle", 0.42, 0.5, "holds t_cmp and C_T low with both channels off, so "
                    "that the first pulse after release is not held")])
     x = d.gate(x, y, up, down, "t_cmp")
@@ -360,19 +362,19 @@ def timer(sh, y):
 
     # release latch, set once the discharge has brought C_T below the trip
     # (placed after the discharge gates, which it reads)
-    up = ("s", [("p", "MPrlso", "t_ovf", 6, 0.5, "6 um, as MPrlsc"),
-                ("p", [("p", "MPrlsa", "t_cmp", 2, 0.5, "2 um, no timing edge"),
-                       ("p", "MPrlsb", "h_reqb", 2, 0.5, "2 um, no timing edge"),
-                       ("p", "MPrlsc", "t_swdone", 6, 0.5, "6 um: t_relset must be back up before a short clear "
+    up = ("s", [("p", "MPrlso", "t_ovf", 16, 0.5, "16 um, in series with the other three"),
+                ("p", [("p", "MPrlsa", "t_cmp", 8, 0.5, "8 um, as MPrlsc"),
+                       ("p", "MPrlsb", "h_reqb", 12, 0.5, "12 um: t_relset rises as the request comes on"),
+                       ("p", "MPrlsc", "t_swdone", 8, 0.5, "8 um: t_relset must be back up before a short clear "
                         "ends at 90%, or the release latch misses its reset")])])
-    down = ("p", [("s", [("n", "MNrlsa", "t_cmp", 10, 0.5, "10 um, next to the output: the release edge"),
-                         ("n", "MNrlsb", "h_reqb", 10, 0.5, "10 um: no release before the request goes off"),
-                         ("n", "MNrlsc", "t_swdone", 10, 0.5, "10 um: no release before sw is high")]),
+    down = ("p", [("s", [("n", "MNrlsa", "t_cmp", 20, 0.5, "20 um, next to the output: the release edge"),
+                         ("n", "MNrlsb", "h_reqb", 20, 0.5, "20 um: no release before the request goes off"),
+                         ("n", "MNrlsc", "t_swdone", 20, 0.5, "20 um: no release before sw is high")]),
                   ("n", "MNrlso", "t_ovf", 1, 0.5, "releases on overflow")])
     x = d.gate(x, y, up, down, "t_relset")
-    up, down = nand("rlq", "t_relset", "t_relb", 1, 1, "release latch, minimum", "release latch, minimum")
+    up, down = nand("rlq", "t_relset", "t_relb", 4, 4, "release latch, 4 um", "release latch, 4 um")
     x = d.gate(x, y, up, down, "t_rel")
-    up, down = nand("rlr", "t_rel", "t_clearb", 1, 1, "release latch, minimum", "release latch, minimum")
+    up, down = nand("rlr", "t_rel", "t_clearb", 4, 4, "release latch, 4 um", "release latch, 4 um")
     x = d.gate(x, y, up, down, "t_relb")
 
     # Discharge once the request is off, until released. If the charge is
@@ -381,10 +383,10 @@ def timer(sh, y):
     # steered to t_dump between discharges.
     up, down = nand("swd", "t_swb", "t_doneb", 1, 1, "minimum", "minimum")
     x = d.gate(x, y, up, down, "t_swdone")
-    up, down = nand("dis", "h_reqb", "t_relb", 2, 6, "2 um, no timing edge", "6 um, stacked: the request going off "
+    up, down = nand("dis", "h_reqb", "t_relb", 2, 12, "2 um, no timing edge", "12 um, stacked: the request going off "
                     "starts the discharge")
     x = d.gate(x, y, up, down, "t_disb")
-    x = d.inverter(x, y, "dis", "t_disb", "t_dis", 4, 2, "starts the discharge", "drives the discharge switch")
+    x = d.inverter(x, y, "dis", "t_disb", "t_dis", 6, 3, "starts the discharge", "drives the discharge switch")
     d.draw(("n", "MDS", "t_dis", 2, 0.5, "discharge switch out of C_T"), x, y, "t_ct", "t_di")
     sh.label(x + 20, y, "t_ct")
     d.draw(("n", "MDD", "t_disb", 2, 0.5, "steers I_D to t_dump between discharges"), x + COLUMN, y, "t_dump",
@@ -408,10 +410,10 @@ def timer(sh, y):
     # The release edge passes t_relset directly, and the latch keeps it
     # released.
     inputs = ("t_clearb", "t_relb", "t_relset")
-    up = ("p", [("p", "MPhld%s" % tag, net, 12 if net == "t_relset" else 2, 0.5,
-                 "12 um lifts MO7h, the release edge" if net == "t_relset" else "2 um, no timing edge")
+    up = ("p", [("p", "MPhld%s" % tag, net, 32 if net == "t_relset" else 2, 0.5,
+                 "32 um lifts MO7h, the release edge" if net == "t_relset" else "2 um, no timing edge")
                 for tag, net in zip("bcd", inputs)])
-    down = ("s", [("n", "MNhld%s" % tag, net, 6, 0.5, "stacked three: 6 um, the hold must close before hs_on "
+    down = ("s", [("n", "MNhld%s" % tag, net, 10, 0.5, "stacked three: 10 um, the hold must close before hs_on "
                    "rises") for tag, net in zip("bcd", inputs)])
     x = d.gate(x, y, up, down, "t_holdb")
     return x
