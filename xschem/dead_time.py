@@ -17,10 +17,10 @@ CAP_W, CAP_L = 3.2, 3.2
 # Correction timer. The share k is CHARGE_UNITS / DISCHARGE_UNITS, a ratio
 # of unit mirrors matched to the bias's own diodes.
 CHARGE_UNITS = 3
-LAG_N = 0.7
+LAG_N = 1.0
 DISCHARGE_UNITS = 7
 TIMER_W, TIMER_L = 5, 5
-SENSE_W, SENSE_L = 7.5, 7.5
+SENSE_W, SENSE_L = 8.3, 8.3
 DIVIDER_W, DIVIDER_L = 2, 2
 
 ROW = 140
@@ -195,8 +195,8 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
                   "res_high_po %s x %s um: the R of the delay" % (fmt(RES_W), fmt(RES_L)))
     x = d.passive(x, y + 100, "mim", "C%s" % p, n("rc"), "vss", CAP_W, CAP_L,
                   "MIM %s x %s um: the C of the delay" % (fmt(CAP_W), fmt(CAP_L)))
-    x = d.inverter(x, y, "%sdn" % p, n("rc"), n("donb"), 8, 12,
-                   "8 um: with MNdn the trip sits a little under vdrv/2", "12 um: drives MO2, the output's last edge")
+    x = d.inverter(x, y, "%sdn" % p, n("rc"), n("donb"), 10, 16,
+                   "10 um: with MNdn the trip sits a little under vdrv/2", "16 um: drives MO2, the output's last edge")
 
     # Output: X_on = nor(X_reqb, X_donb, other_on). On the high side the
     # hold keeps hs_on high once it is on, by cutting the pull-downs and
@@ -206,12 +206,12 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
     if hold:
         # While held, the delay alone turns hs_on on, so a request that has
         # already gone off still gives a held pulse rather than a runt.
-        request = ("p", [request, ("p", "MO8%s" % p, "t_holdb", 16, 0.5,
-                                   "16 um beside MO1: turn-on while held, after a short request")])
-    series = ("s", [("p", "MO5%s" % p, other_on, 48, 0.5,
+        request = ("p", [request, ("p", "MO8%s" % p, "t_holdb", 48, 0.5,
+                                   "48 um beside MO1: turn-on while held, after a short request")])
+    series = ("s", [("p", "MO5%s" % p, other_on, 64, 0.5,
                      "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
                     request,
-                    ("p", "MO2%s" % p, n("donb"), 48, 0.5, "next to the output, as the delay's edge comes last")])
+                    ("p", "MO2%s" % p, n("donb"), 64, 0.5, "next to the output, as the delay's edge comes last")])
     pulls = ("p", [("n", "MO3%s" % p, reqb, 32, 0.5, "turn-off pull-down, the timing edge: 32 um over MO7"),
                    ("n", "MO4%s" % p, n("donb"), 2, 0.5, "holds X_on low while the delay runs")])
     if hold:
@@ -245,8 +245,8 @@ def timer(sh, y):
     x = d.inverter(x, y, "idle", "t_live", "t_idle", 4, 2, "4 um: drives the comparator header", "2 um")
 
     # clear while the low side's request is on or both channels are off
-    up = ("s", [("p", "MPclrb", "t_idle", 16, 0.5, "series pull-up, 16 um"),
-                ("p", "MPclra", "ls_on", 16, 0.5, "16 um, next to the output: the end of the clear closes the hold")])
+    up = ("s", [("p", "MPclrb", "t_idle", 24, 0.5, "series pull-up, 24 um"),
+                ("p", "MPclra", "ls_on", 24, 0.5, "24 um, next to the output: the end of the clear closes the hold")])
     down = ("p", [("n", "MNclra", "ls_on", 2, 0.5, "clear from ls_on, which swings fully at every duty"),
                   ("n", "MNclrb", "t_idle", 2, 0.5, "clear with both channels off, no bias needed")])
     x = d.gate(x, y, up, down, "t_clearb")
@@ -260,15 +260,15 @@ def timer(sh, y):
     # cleared, so that a plain inverter trips near 0.65 vin and no device
     # sits at its trip with both channels off.
     x = d.passive(x, y + 100, "mim", "CSW", "t_swx", "sw", SENSE_W, SENSE_L,
-                  "MIM %s x %s um, about 60 fF from sw, bottom plate on sw" % (fmt(SENSE_W), fmt(SENSE_L)))
+                  "MIM %s x %s um, about 140 fF from sw, bottom plate on sw" % (fmt(SENSE_W), fmt(SENSE_L)))
     x = d.passive(x, y + 100, "mim", "CSG", "t_swx", "vss", DIVIDER_W, DIVIDER_L,
-                  "MIM %s x %s um, with the inverter's gate it sets the 0.7 ratio" % (fmt(DIVIDER_W), fmt(DIVIDER_L)))
+                  "MIM %s x %s um, with the inverter's gate and the wiring of t_swx it sets the 0.7 ratio" % (fmt(DIVIDER_W), fmt(DIVIDER_L)))
     d.draw(("n", "MNswr", "t_clear", 1, 0.5, "resets the divider while sw is held low"), x, y, "t_swx", "vss")
     sh.label(x + 20, y, "t_swx")
     sh.label(x + 20, y + ROW, "vss")
     x += COLUMN + GAP
-    x = d.inverter(x, y, "swb", "t_swx", "t_swb", 4, 4, "4 um against MNswb: trip near 0.45 vdrv, so 0.65 vin at sw",
-                   "4 um: the sense edge")
+    x = d.inverter(x, y, "swb", "t_swx", "t_swb", 8, 8, "8 um against MNswb: trip near 0.45 vdrv, so 0.65 vin at sw",
+                   "8 um: the sense edge")
     x = d.inverter(x, y, "swh", "t_swb", "t_swh", 4, 2, "4 um: starts the discharge", "2 um")
 
     # done latch, set by sw high once gl is low, reset by the clear
@@ -288,9 +288,9 @@ def timer(sh, y):
     x = d.gate(x, y, up, down, "t_chgb")
     x = d.inverter(x, y, "chg", "t_chgb", "t_chg", 2, 2, "drives the steering switch", "drives the steering switch")
 
-    # Local mirrors. The bias sees one vbn unit only, because the timer's
+    # Local mirrors. The bias sees one vbn device only, because the timer's
     # units on vbp and vbn slowed the bias start-up past its six clocks,
-    # and their drains kicked its nodes at every edge. One vbn unit feeds a
+    # and their drains kicked its nodes at every edge. One vbn device of two units feeds a
     # local vbp diode (t_pd), whose copy feeds a local vbn diode (t_nd).
     d.draw(("p", "MPD", "t_pd", 4, 2, "local vbp diode, W4 L2 as the bias's"), x, y, "vdrv", "t_pd")
     sh.label(x + 20, y, "vdrv")
@@ -381,7 +381,7 @@ def timer(sh, y):
     # still running both currents flow, and the release then waits for sw
     # to be high. The units match the local W2 L2 diode, and the current is
     # steered to t_dump between discharges.
-    up, down = nand("swd", "t_swb", "t_doneb", 1, 1, "minimum", "minimum")
+    up, down = nand("swd", "t_swb", "t_doneb", 4, 4, "4 um: the release waits for it", "4 um")
     x = d.gate(x, y, up, down, "t_swdone")
     up, down = nand("dis", "h_reqb", "t_relb", 2, 12, "2 um, no timing edge", "12 um, stacked: the request going off "
                     "starts the discharge")
@@ -413,7 +413,7 @@ def timer(sh, y):
     up = ("p", [("p", "MPhld%s" % tag, net, 32 if net == "t_relset" else 2, 0.5,
                  "32 um lifts MO7h, the release edge" if net == "t_relset" else "2 um, no timing edge")
                 for tag, net in zip("bcd", inputs)])
-    down = ("s", [("n", "MNhld%s" % tag, net, 10, 0.5, "stacked three: 10 um, the hold must close before hs_on "
+    down = ("s", [("n", "MNhld%s" % tag, net, 20, 0.5, "stacked three: 20 um, the hold must close before hs_on "
                    "rises") for tag, net in zip("bcd", inputs)])
     x = d.gate(x, y, up, down, "t_holdb")
     return x

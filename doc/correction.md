@@ -32,7 +32,7 @@ The clear, the release and the reset of the sw sense then follow through plain g
 | gl sense | inverter, 4 um P against 8 um N | trip near 0.9 V, where the low side stops conducting |
 | sw sense | MIM divider of about 0.7 (CSW from sw, CSG to vss) into a plain inverter | reset to 0 V while cleared, so nothing sits at its trip with both channels off |
 | done latch | NAND latch, set by sw high with gl low, reset by the clear | keeps the charge ended once sw falls again |
-| local mirrors | one W2 L2 unit at vbn (MBN) into a W4 L2 diode (MPD), copied (MBP) into a W2 L2 diode (MND) | the bias sees one unit only |
+| local mirrors | one W4 L2 device at vbn (MBN, two units of the bias's diode) into a W4 L2 diode (MPD), copied (MBP) into a W2 L2 diode (MND) | the bias sees one device only |
 | charge | three W4 L2 units at MPD's gate, switch MCS, steering MCD into the diode MNsink | the units' drains stay near C_T between charges |
 | discharge | seven W2 L2 units at MND's gate, switch MDS, steering MDD into the diode MPdump | the units' drains stay near C_T between discharges |
 | C_T | cap_mim_m3_1, 5 x 5 um | about 50 fF, plus the comparator's gate |
@@ -49,7 +49,7 @@ The low side's output stack has MO7l with its gate at vdrv, so both turn-off sta
 | Item | Value | Reason |
 |---|---|---|
 | k | 3/7 | set by the steady averages of sw against duty (see the attempts for the nonlinearity) |
-| I_C | 3 units | one unit is 5.6 uA at slow_cold and 20 uA at fast_hot, so C_T swings under 0.6 V |
+| I_C | 3 units | one unit is about 11 uA at slow_cold and 40 uA at fast_hot, twice the bias's unit, because the wiring of the drawn core about doubles the capacitance on C_T |
 | I_D | 7 units | a steep ramp at the trip keeps the comparator's delay short |
 | sw trip | about 0.65 vin | the slow_cold plateau near vin/2 must not end the charge, while a full swing passes it at once |
 
