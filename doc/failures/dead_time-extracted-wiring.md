@@ -35,6 +35,18 @@ Extracted core, `signoff sim signoff/samdriv.toml duty --corner C --samples 0 --
 | fast_hot | 50% | +0.64 | 2.21 | 2.34 | 0.48 | 0.66 | 0.69 | 2 |
 | fast_hot | 90% | -2.96 | 2.32 | 2.44 | 0.40 | 0.69 | 0.31 | 2 |
 
-Four points still miss their rows. At slow_cold and 90% the bench finds no gl edge in its second period, so the low side's 2 ns pulse is lost. At slow_hot and 90% the duty error is -5.11% and the rising dead time 1.61 ns, because the high side's side latch stays reset after the short low pulse and the high side skips its turn-on. At slow_hot and 10% sw rises on its own in the dead time and falls back before gh turns on (4 crossings), because the rising dead time is 0.79 ns against 0.55 ns on the schematic. At typical and 90% the error is -3.03%, just outside its limit.
+Four points still miss their rows. At slow_cold and 90% the bench finds no gl edge in its second period, so the low side's 2 ns pulse is lost. At slow_hot and 90% the duty error is -5.11% and the rising dead time 1.61 ns, because the high side's side latch does not flip back within the short low pulse, so the high side's request stays off for a period. At slow_hot and 10% sw rises on its own in the dead time and falls back before gh turns on (4 crossings), because the rising dead time is 0.79 ns against 0.55 ns on the schematic. At typical and 90% the error is -3.03%, just outside its limit.
 
-A lower trip of the rail inverter ahead of the side latch (MNpb 4 um) is what lets the latch see the short X_p pulse at 10%. With MNpb at 2 um, slow_hot at 90% gave -11.6% and slow_cold at 90% still had no gl edge, so the lost pulse at 90% is not set by that inverter alone.
+The rail inverter ahead of the side latch has a low trip (MNpb 4 um) for the short X_p pulse at 10%. With MNpb at 2 um, slow_hot at 90% gave -11.6% and slow_cold at 90% still had no gl edge, so the lost pulse at 90% is not set by that inverter alone.
+
+The other benches were run on the same extracted core, without mismatch.
+
+| Bench | Corner | Figure | Limit |
+|---|---|---|---|
+| disable | typical | off_ns 2.26 ns | at most 5 ns |
+| disable | slow_hot | off_ns 3.62 ns | at most 5 ns |
+| pulse | typical | width_ns 2.08 ns | at least 0.5 ns |
+| wake | typical | wake_ns 152 ns, peak 0.40 A | at most 200 ns |
+| wake | typical | bias_settle_ns 296 ns | at most 120 ns, missed |
+
+The bias start-up miss is not caused by the resizing. The wake bench on the extracted core before it gave 298 ns (typical, bias_settle_ns), with the same wake time of 152 ns.
