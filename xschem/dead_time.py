@@ -12,7 +12,7 @@ from sheet import Sheet, fmt
 # raised the slow corners more than the fast ones, because the res and cap
 # corners move with the process corners.
 RES_W, RES_L = 0.35, 1.0
-CAP_W, CAP_L = 3.2, 3.2
+CAP_W, CAP_L = 2.4, 2.4
 
 # Correction timer. The share k is CHARGE_UNITS / DISCHARGE_UNITS, a ratio
 # of unit mirrors matched to the bias's own diodes.
@@ -149,18 +149,18 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
     x = 0
 
     # rail inverters
-    x = d.inverter(x, y, "%snb" % p, x_n, n("nb"), 8, 2,
-                   "8 um lifts X_nb fast on the falling X_n (turn-on edge)",
-                   "2 um: X_nb falls once X_n is past mid-rail, so that the side latch flips in time for a 2 ns pulse")
+    x = d.inverter(x, y, "%snb" % p, x_n, n("nb"), 12, 16,
+                   "12 um lifts X_nb fast on the falling X_n (turn-on edge)",
+                   "16 um: a low trip, so that the side latch flips on the partial rise of X_n in a 2 ns pulse")
     x = d.inverter(x, y, "%spb" % p, x_p, n("pb"), 4, 4, "X_pb only feeds the side latch",
                    "4 um: a low trip, so that a short X_p pulse still sets the side latch")
 
     # side latch, which records which rail acts next
-    why_p = "side latch, 4 um: flips within 0.2 ns of the rail"
-    why_n = "side latch, 8 um stacked: flips within 0.2 ns of the rail"
-    up, down = nand("%sls" % p, n("pb"), n("sb"), 4, 8, why_p, why_n)
+    up, down = nand("%sls" % p, n("pb"), n("sb"), 8, 12, "side latch, 8 um",
+                    "side latch, 12 um stacked: X_s falls before X_n is back low at 90%")
     x = d.gate(x, y, up, down, n("s"))
-    up, down = nand("%slr" % p, n("nb"), n("s"), 4, 8, why_p, why_n)
+    up, down = nand("%slr" % p, n("nb"), n("s"), 16, 8, "side latch, 16 um: X_sb rises within the short X_n pulse at 90%",
+                    "side latch, 8 um stacked")
     x = d.gate(x, y, up, down, n("sb"))
 
     # request: X_reqb = not (X_p or (X_sb and X_nb))
@@ -185,8 +185,8 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
     # Delay, started once the request is in and the other side's output has
     # fallen. Its pull-up needs the bias, so no switch turns on without it.
     up = ("s", [("p", "MST%s" % p, "vbp", 48, 0.5, "gate at vbp: off with the bias off; 48 um, small beside R"),
-                ("p", "MPen%s" % p, x_n, 48, 0.5, "series pull-up, small beside R"),
-                ("p", "MPoe%s" % p, other_on, 48, 0.5,
+                ("p", "MPen%s" % p, x_n, 64, 0.5, "series pull-up, small beside R"),
+                ("p", "MPoe%s" % p, other_on, 64, 0.5,
                  "series pull-up next to X_en, as the other side's turn-off comes last")])
     down = ("n", "MNen%s" % p, x_n, 3, 0.5, "3 um resets the delay once X_n has risen, within the 2 ns "
             "off-time at 90%")
@@ -195,8 +195,8 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
                   "res_high_po %s x %s um: the R of the delay" % (fmt(RES_W), fmt(RES_L)))
     x = d.passive(x, y + 100, "mim", "C%s" % p, n("rc"), "vss", CAP_W, CAP_L,
                   "MIM %s x %s um: the C of the delay" % (fmt(CAP_W), fmt(CAP_L)))
-    x = d.inverter(x, y, "%sdn" % p, n("rc"), n("donb"), 10, 16,
-                   "10 um: with MNdn the trip sits a little under vdrv/2", "16 um: drives MO2, the output's last edge")
+    x = d.inverter(x, y, "%sdn" % p, n("rc"), n("donb"), 10, 20,
+                   "10 um: with MNdn the trip sits near 0.4 vdrv", "20 um: drives MO2, the output's last edge")
 
     # Output: X_on = nor(X_reqb, X_donb, other_on). On the high side the
     # hold keeps hs_on high once it is on, by cutting the pull-downs and
@@ -251,7 +251,7 @@ def timer(sh, y):
     # clear while the low side's request is on or both channels are off
     up = ("s", [("p", "MPclrb", "t_idle", 24, 0.5, "series pull-up, 24 um"),
                 ("p", "MPclra", "ls_on", 24, 0.5, "24 um, next to the output: the end of the clear closes the hold")])
-    down = ("p", [("n", "MNclra", "ls_on", 2, 0.5, "clear from ls_on, which swings fully at every duty"),
+    down = ("p", [("n", "MNclra", "ls_on", 12, 0.5, "12 um: clear from ls_on, even on its short pulse at 90%"),
                   ("n", "MNclrb", "t_idle", 2, 0.5, "clear with both channels off, no bias needed")])
     x = d.gate(x, y, up, down, "t_clearb")
     x = d.inverter(x, y, "clr", "t_clearb", "t_clear", 6, 3, "drives the clear switches", "drives the clear switches")
@@ -294,8 +294,9 @@ def timer(sh, y):
 
     # Local mirrors. The bias sees one vbn device only, because the timer's
     # units on vbp and vbn slowed the bias start-up past its six clocks,
-    # and their drains kicked its nodes at every edge. One vbn device of two units feeds a
-    # local vbp diode (t_pd), whose copy feeds a local vbn diode (t_nd).
+    # and their drains kicked its nodes at every edge. One vbn device of two
+    # units feeds a local vbp diode (t_pd), whose copy feeds a local vbn
+    # diode (t_nd).
     d.draw(("p", "MPD", "t_pd", 4, 2, "local vbp diode, W4 L2 as the bias's"), x, y, "vdrv", "t_pd")
     sh.label(x + 20, y, "vdrv")
     sh.label(x + 20, y + ROW, "t_pd")
@@ -350,9 +351,9 @@ def timer(sh, y):
     x += COLUMN + GAP
 
     # comparator, unstarved, off with both channels off
-    up = ("s", [("p", "MPcmh", "t_idle", 32, 0.5, "header, off with both channels off; 32 um beside MPcmp"),
-                ("p", "MPcmp", "t_ct", 16, 0.5, "unstarved, 16 um: the gm that sets its delay on a slow ramp")])
-    down = ("p", [("n", "MNcmp", "t_ct", 8, 0.5, "unstarved, 8 um: the gm that sets its delay on a slow ramp"),
+    up = ("s", [("p", "MPcmh", "t_idle", 48, 0.5, "header, off with both channels off; 48 um beside MPcmp"),
+                ("p", "MPcmp", "t_ct", 24, 0.5, "unstarved, 24 um: the gm that sets its delay on a slow ramp")])
+    down = ("p", [("n", "MNcmp", "t_ct", 12, 0.5, "unstarved, 12 um: the gm that sets its delay on a slow ramp"),
                   ("n", "MNcmo", "t_idle", 0.42, 0.5, "holds t_cmp and C_T low with both channels off, so "
                    "that the first pulse after release is not held")])
     x = d.gate(x, y, up, down, "t_cmp")
@@ -376,9 +377,11 @@ def timer(sh, y):
                          ("n", "MNrlsc", "t_swdone", 20, 0.5, "20 um: no release before sw is high")]),
                   ("n", "MNrlso", "t_ovf", 1, 0.5, "releases on overflow")])
     x = d.gate(x, y, up, down, "t_relset")
-    up, down = nand("rlq", "t_relset", "t_relb", 4, 4, "release latch, 4 um", "release latch, 4 um")
+    up, down = nand("rlq", "t_relset", "t_relb", 4, 12, "release latch, 4 um",
+                    "12 um stacked: t_rel falls within the short clear at 90%")
     x = d.gate(x, y, up, down, "t_rel")
-    up, down = nand("rlr", "t_rel", "t_clearb", 4, 4, "release latch, 4 um", "release latch, 4 um")
+    up, down = nand("rlr", "t_rel", "t_clearb", 12, 4, "12 um: t_relb rises within the short clear at 90%",
+                    "release latch, 4 um")
     x = d.gate(x, y, up, down, "t_relb")
 
     # Discharge once the request is off, until released. If the charge is
