@@ -644,9 +644,11 @@ set sense_plan {
 }
 
 # MIMs from the axis outwards: the delay capacitors under the sides, the
-# timer's under the last rows
-set mim_sides {{Ch} {Cl}}
-set mim_timer {{CSG CSW} {CT CBP}}
+# timer's under the last rows. CBP sits beside Ch, next to the MST devices,
+# so that vbp has no spine down to the timer rows, where it ran beside
+# t_holdb and ls_on.
+set mim_sides {{Ch CBP} {Cl}}
+set mim_timer {{CSG CSW} {CT}}
 
 # Device cells, all drawn before the top cell
 set dummy_p [list [pfet_hv 2 0.5 1] {vdrv vdrv} vdrv]
