@@ -42,7 +42,7 @@ The same device keeps hs_on low while vdrv ramps with both channels off, before 
 | clear switch | PMOS alone, 4 x 1 um, closed from the release to the end of the clear | its turn-off step makes every discharge cross the trip from above |
 | comparator | unstarved inverter with a header | off with both channels off, when MNcmo holds its output and C_T low |
 | overflow | inverter with a trip near 0.7 vdrv on C_T | releases the hold if sw never reaches its trip with the high side on |
-| clear | NOR of ls_on and t_idle (t_clearb), 8 um pull-ups with the ls_on device next to the output | t_clearb rises 0.15 to 0.28 ns after ls_on falls and closes the hold |
+| clear | NOR of ls_on and t_idle (t_clearb), 24 um pull-ups with the ls_on device next to the output, 12 um pull-down from ls_on | t_clearb rises 0.15 to 0.28 ns after ls_on falls and closes the hold |
 | hold | NAND of t_clearb, t_relb and t_relset into MO7h | MO7h cuts the pull-downs of hs_on at their source, MO8h (8 um, beside MO1h) turns hs_on on without the request, MK1h and MK2h keep it high, MK3h keeps a low hs_on low, MO9h (gate t_idle) pulls hs_on low past the cut with both channels off |
 | release | t_relset, a NAND of t_cmp, h_reqb and t_swdone with an overflow pull-down | MPrlso and MPrlsc are 6 um, so that t_relset rises within a 90% clear |
 
@@ -56,7 +56,7 @@ The low side's output stack has MO7l with its gate at vdrv, so both turn-off sta
 | k | 3/7 | set by the steady averages of sw against duty (see the attempts for the nonlinearity) |
 | I_C | 3 units | one unit is about 11 uA at slow_cold and 40 uA at fast_hot, twice the bias's unit, because the wiring of the drawn core about doubles the capacitance on C_T |
 | I_D | 7 units | a steep ramp at the trip keeps the comparator's delay short |
-| lag | MNlx1 0.7 um | without the lag the duty error at 50% reaches +2.38% at typical and +2.93% at slow_cold |
+| lag | MNlx1 1.0 um (0.7 um before the wiring of the drawn core was counted) | without the lag the duty error at 50% reaches +2.38% at typical and +2.93% at slow_cold |
 | sw trip | about 0.65 vin | the slow_cold plateau near vin/2 must not end the charge, while a full swing passes it at once |
 
 ## Results

@@ -11,44 +11,26 @@ Four effects added up.
 - The side latches (2 um gates on 40 to 50 fF) did not flip on the short rail pulses at 10% and 90% duty, so the request waited for the complement rail.
 - The release latch (minimum gates on about 50 fF each) missed its reset within the short clear at 90%, so the hold never acted there.
 
-A resizing of dead_time, with no change of its circuit, was tried on the extracted core and is not in the design yet, because four points still miss (see Result). In it, each timer current is twice the bias's unit (MBN is W4 L2), so the ramps keep their schematic slopes on the larger C_T, and k stays 3/7 because both mirror chains scale together. The divider is CSW 8.3 x 8.3 um over CSG 2 x 2 um, which gives about 0.7 with the wiring counted, and the sense inverter is 8/8 um. The side latches, the release latch, the clear, the hold and the output stacks get stronger devices (the side latch NANDs 4/8 um, the release latch NANDs 4/4 um, MPclra and MPclrb 24 um, MPhldd 32 um, MO3 32 um, MO7 40 um, MO2 and MO5 64 um, MO8h 48 um, the comparator 32/16/8 um), and LAG_N is 1.0 um to re-centre the low side's lag against the extracted delays.
+The resizing for the wiring is now in the design. Each timer current is twice the bias's unit (MBN is W4 L2), so the ramps keep their schematic slopes on the larger C_T, and k stays 3/7 because both mirror chains scale together. The divider is CSW 8.3 x 8.3 um over CSG 2 x 2 um, which gives about 0.7 with the wiring counted, and the sense inverter is 8/8 um. The side latches, the release latch, the clear, the hold and the output stacks have stronger devices, and LAG_N is 1.0 um to re-centre the low side's lag against the extracted delays.
 
-Until a resizing meets every row, the macro benches simulate the dead_time schematic, and signoff/pending says so.
+Probed duty runs on the extracted core found three more causes, each fixed by sizing.
+
+- At 90% the level shifter lifts hs_n only to about 2 V within the 2 ns low pulse at slow_hot. The rail inverter h_nb (2 um N) never fell, the side latch was not set, and the request came back only through hs_p's slow rise, about 3 ns late. MNnb is 16 um (trip near 1.1 V) and the side latch's NANDs are 16 um P (X_lr) and 12 um N (X_ls), so the latch flips within the pulse.
+- At slow_cold and 90% ls_on is on for only about 0.5 ns. The clear (MNclra 2 um) and the release latch's reset (4 um gates on 60 to 110 fF) missed it in every other period, so the next period had no hold. MNclra is 12 um, rlr has 12 um P and rlq 12 um N.
+- The wiring of vbp ran beside t_holdb and ls_on, whose edges move vbp by about 0.28 V and vbn by up to 11% in every period, so the wake bench never sees vbn within 2% for good. CBP now sits in the side MIM row, which halves vbp's wiring, but the kick is not yet small enough.
+
+The three attempts are recorded in "Extracted dead_time, attempt 1" to "attempt 3". Until every row holds, the macro benches simulate the dead_time schematic, and signoff/pending says so.
 
 ## Result
 
-Extracted core with the resizing, `signoff sim signoff/samdriv.toml duty --corner C --samples 0 --at duty=D`, no mismatch. Delays and dead times are in ns and the coil peak in A.
+Extracted core, `signoff sim signoff/samdriv.toml duty --corner C --samples 0 --at duty=D`, no mismatch (run r3_matrix). The full table is in "Extracted dead_time, attempt 3", section Result. Twelve of fifteen points meet every duty row, with the duty error within +0.13% to +1.70% there.
 
-| Corner | Duty | duty_error (%) | delay_rise | delay_fall | dead_time_rise | dead_time_fall | peak | crossings |
-|---|---|---|---|---|---|---|---|---|
-| typical | 10% | +0.69 | 2.57 | 2.71 | 0.60 | 0.52 | 0.34 | 2 |
-| typical | 50% | +1.46 | 2.28 | 2.57 | 0.56 | 0.74 | 0.65 | 2 |
-| typical | 90% | -3.03 | 2.38 | 2.58 | 0.47 | 0.77 | 0.30 | 2 |
-| slow_cold | 10% | +2.03 | 2.79 | 3.19 | 0.70 | 0.51 | 0.34 | 2 |
-| slow_cold | 50% | +2.46 | 2.53 | 3.02 | 0.69 | 0.89 | 0.61 | 2 |
-| slow_cold | 90% | no value | | | | | | |
-| slow_hot | 10% | +3.53 | 4.04 | 4.23 | 0.79 | 0.48 | 0.38 | 4 |
-| slow_hot | 50% | +1.37 | 3.11 | 3.38 | 0.75 | 1.01 | 0.58 | 2 |
-| slow_hot | 90% | -5.11 | 3.36 | 2.34 | 1.61 | 1.05 | 0.29 | 2 |
-| fast_cold | 10% | +1.96 | 1.88 | 2.27 | 0.46 | 0.53 | 0.40 | 2 |
-| fast_cold | 50% | +1.62 | 1.73 | 2.06 | 0.43 | 0.56 | 0.71 | 2 |
-| fast_cold | 90% | -2.36 | 1.85 | 2.14 | 0.46 | 0.60 | 0.30 | 2 |
-| fast_hot | 10% | +0.01 | 2.55 | 2.55 | 0.54 | 0.70 | 0.35 | 2 |
-| fast_hot | 50% | +0.64 | 2.21 | 2.34 | 0.48 | 0.66 | 0.69 | 2 |
-| fast_hot | 90% | -2.96 | 2.32 | 2.44 | 0.40 | 0.69 | 0.31 | 2 |
+| Corner | Duty | duty_error (%) | dead_time_rise (ns) | Crossings | Row missed |
+|---|---|---|---|---|---|
+| slow_cold | 10% | +1.14 | 0.70 | 4 | sw_crossings |
+| slow_cold | 90% | +3.06 | 0.58 | 2 | duty_error |
+| slow_hot | 10% | +3.81 | 0.79 | 4 | duty_error, sw_crossings |
 
-Four points still miss their rows. At slow_cold and 90% the bench finds no gl edge in its second period, so the low side's 2 ns pulse is lost. At slow_hot and 90% the duty error is -5.11% and the rising dead time 1.61 ns, because the high side's side latch does not flip back within the short low pulse, so the high side's request stays off for a period. At slow_hot and 10% sw rises on its own in the dead time and falls back before gh turns on (4 crossings), because the rising dead time is 0.79 ns against 0.55 ns on the schematic. At typical and 90% the error is -3.03%, just outside its limit.
+At 10% sw rises through vin/2 on the weak coil valley about 0.33 ns after gl falls and falls back before gh turns on, because the high side's turn-on path takes 0.9 ns from ls_on to hs_on at slow_hot (about 430 fF on hs_on). At slow_cold and 90% the hold's fixed part, about 1.0 ns from the request going off to hs_on falling, exceeds the low side's lag of 0.87 ns.
 
-The rail inverter ahead of the side latch has a low trip (MNpb 4 um) for the short X_p pulse at 10%. With MNpb at 2 um, slow_hot at 90% gave -11.6% and slow_cold at 90% still had no gl edge, so the lost pulse at 90% is not set by that inverter alone.
-
-The other benches were run on the same extracted core, without mismatch.
-
-| Bench | Corner | Figure | Limit |
-|---|---|---|---|
-| disable | typical | off_ns 2.26 ns | at most 5 ns |
-| disable | slow_hot | off_ns 3.62 ns | at most 5 ns |
-| pulse | typical | width_ns 2.08 ns | at least 0.5 ns |
-| wake | typical | wake_ns 152 ns, peak 0.40 A | at most 200 ns |
-| wake | typical | bias_settle_ns 296 ns | at most 120 ns, missed |
-
-The bias start-up miss is not caused by the resizing. The wake bench on the extracted core before it gave 298 ns (typical, bias_settle_ns), with the same wake time of 152 ns.
+The wake bench on this design gave wake_ns 152 ns and bias_settle_ns 296 ns at typical (run r3_wake_typical), against 120 ns.
