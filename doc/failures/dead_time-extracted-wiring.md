@@ -34,3 +34,5 @@ Extracted core, `signoff sim signoff/samdriv.toml duty --corner C --samples 0 --
 At 10% sw rises through vin/2 on the weak coil valley about 0.33 ns after gl falls and falls back before gh turns on, because the high side's turn-on path takes 0.9 ns from ls_on to hs_on at slow_hot (about 430 fF on hs_on). At slow_cold and 90% the hold's fixed part, about 1.0 ns from the request going off to hs_on falling, exceeds the low side's lag of 0.87 ns.
 
 The wake bench on this design gave wake_ns 152 ns and bias_settle_ns 296 ns at typical (run r3_wake_typical), against 120 ns.
+
+The dead_time schematic with these sizes, which the macro benches still simulate, gave duty errors of -0.80% to +0.65% at typical and slow_hot and 10%, 50% and 90% duty, but sw crossed vin/2 four times at typical and 10% (run r3_schematic, `--schematic`), so the sw_crossings row now misses on the schematic there as well.
