@@ -746,6 +746,20 @@ dict for {net list} $tracks {
     if {"left" in $sides && "right" in $sides} {lappend bridges $net}
     if {"left" ni $sides && "right" ni $sides} {lappend middle $net}
 }
+# Put vbp between the supplies, nearest the axis, so that no switching
+# spine runs beside it. Its wiring otherwise picked up 20 fF from t_holdb
+# and kicked the bias at every edge.
+foreach side {left right} {
+    set quiet {}
+    foreach net {vdrv vbp vss} {
+        set k [lsearch -exact [set $side] [list $net]]
+        if {$k >= 0} {
+            lappend quiet [list $net]
+            set $side [lreplace [set $side] $k $k]
+        }
+    }
+    set $side [concat $quiet [set $side]]
+}
 set xaxis [expr {max([llength $left], [llength $right]) * $spine_pitch + 1.5}]
 set free [dict create left {} right {}]
 foreach side {left right} {
