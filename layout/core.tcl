@@ -625,7 +625,7 @@ set side_plan {
     {p vss {R@}}
 }
 set side_only {
-    h {{MK1h MK2h MPhon} {} {MK3h MNhon} {}}
+    h {{MK1h MK2h MPhon} {} {MO9h MK3h MNhon} {}}
     l {{MPlx1 MPlx2} {} {MNlx1 MNlx2} {}}
 }
 

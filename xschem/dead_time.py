@@ -178,7 +178,7 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
         # hold, so that the duty error stays centred.
         x = d.inverter(x, y, "%sx1" % p, n("reqb"), n("rq1"), 4, LAG_N,
                        "4 um: the turn-on edge passes fast", "%s um: slow on the turn-off edge, the lag" % fmt(LAG_N))
-        x = d.inverter(x, y, "%sx2" % p, n("rq1"), n("reqbd"), 8, 6, "8 um lifts MO1 and MO3 on the turn-off edge",
+        x = d.inverter(x, y, "%sx2" % p, n("rq1"), n("reqbd"), 18, 6, "18 um lifts MO1 and MO3 on the turn-off edge",
                        "6 um: the turn-on edge passes fast")
         reqb = n("reqbd")
 
