@@ -771,6 +771,17 @@ foreach side {left right} {
         incr k
     }
 }
+# The timer capacitor's node takes vbp's slot below the side rows, between
+# the supply spines, because the sw edge coupled into it lifted C_T by about
+# 0.2 V and lengthened every hold.
+foreach side {left right} {
+    set k [lsearch -exact [set $side] [list vbp]]
+    if {"t_ct" in $middle && $k >= 0 && $k in [dict get $free $side]} {
+        lset $side $k [concat [lindex [set $side] $k] t_ct]
+        dict set free $side [lsearch -all -inline -not -exact [dict get $free $side] $k]
+        set middle [lsearch -all -inline -not -exact $middle t_ct]
+    }
+}
 set side left
 foreach net $middle {
     set slots [dict get $free $side]
