@@ -17,7 +17,7 @@ CAP_W, CAP_L = 2.4, 2.4
 # Correction timer. The share k is CHARGE_UNITS / DISCHARGE_UNITS, a ratio
 # of unit mirrors matched to the bias's own diodes.
 CHARGE_UNITS = 3
-LAG_N = 1.0
+LAG_N = 0.8
 DISCHARGE_UNITS = 7
 TIMER_W, TIMER_L = 5, 5
 SENSE_W, SENSE_L = 8.3, 8.3
@@ -212,16 +212,16 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
                      "interlock, top of the stack as it settles first: no turn-on while the other side is on"),
                     request,
                     ("p", "MO2%s" % p, n("donb"), 64, 0.5, "next to the output, as the delay's edge comes last")])
-    pulls = ("p", [("n", "MO3%s" % p, reqb, 32, 0.5, "turn-off pull-down, the timing edge: 32 um over MO7"),
+    pulls = ("p", [("n", "MO3%s" % p, reqb, 48, 0.5, "turn-off pull-down, the timing edge: 48 um over MO7"),
                    ("n", "MO4%s" % p, n("donb"), 2, 0.5, "holds X_on low while the delay runs")])
     if hold:
         up = ("p", [series, ("s", [("p", "MK1%s" % p, "t_holdb", 4, 0.5, "keeper, 4 um: holds hs_on high while held"),
                                    ("p", "MK2%s" % p, n("onb"), 4, 0.5, "keeper acts only once hs_on is high")])])
-        cut = ("n", "MO7%s" % p, "t_holdb", 40, 0.5, "cuts the pull-downs while held; 40 um under MO3")
+        cut = ("n", "MO7%s" % p, "t_holdb", 56, 0.5, "cuts the pull-downs while held; 56 um under MO3")
         pulls = ("p", [pulls[1][0], pulls[1][1]])
     else:
         up = series
-        cut = ("n", "MO7%s" % p, "vdrv", 40, 0.5, "always on: matches the high side's hold device in the stack")
+        cut = ("n", "MO7%s" % p, "vdrv", 56, 0.5, "always on: matches the high side's hold device in the stack")
     down = [("s", [pulls, cut]), ("n", "MO6%s" % p, other_on, 2, 0.5, "holds X_on low while the other side is on")]
     if hold:
         # The cut device floats during a supply ramp, so hs_on also gets a
