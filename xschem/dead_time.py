@@ -227,7 +227,7 @@ def side(sh, y, p, x_p, x_n, other_on, own_on, hold):
         # The cut device floats during a supply ramp, so hs_on also gets a
         # pull-down of its own from the idle state. Without it hs_on sat at
         # 58% of vdrv near 0.9 V, and gh fell to 0 V as the gates woke up.
-        down.append(("n", "MO9%s" % p, "t_idle", 2, 0.5, "pulls hs_on low with both channels off, past the cut"))
+        down.append(("n", "MO9%s" % p, "t_idle", 8, 0.5, "8 um: pulls hs_on low with both channels off, past the cut, while t_idle is still weak in a vdrv ramp"))
         down.append(("n", "MK3%s" % p, n("onb"), 0.42, 1, "weak keeper: holds a low hs_on low while held"))
     down = ("p", down)
     x = d.gate(x, y, up, down, own_on)

@@ -1,4 +1,4 @@
-# Extracted dead_time, attempt 2: side latch race and release latch reset
+# Duty error on the extracted core, attempt 2: side latch race and release latch reset
 
 ## Miss
 

@@ -1,4 +1,4 @@
-# Extracted dead_time, attempt 3: release latch, turn-on path and vbp
+# Duty error on the extracted core, attempt 3: release latch, turn-on path and vbp
 
 ## Miss
 

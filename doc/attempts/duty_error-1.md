@@ -1,4 +1,4 @@
-# Extracted dead_time, attempt 1: side latch and clear
+# Duty error on the extracted core, attempt 1: side latch and clear
 
 ## Miss
 
