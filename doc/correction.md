@@ -21,7 +21,7 @@ It is released by t_relset when the comparator sees C_T back at its trip, but no
 t_relset must be back up before the clear ends, or the latch misses its reset. At 90% duty the clear lasts only about 1.1 ns at slow_hot.
 The release therefore comes at the later of two times: the request going off plus k times the charge time, and sw passing its trip.
 Each sw pulse is stretched by that amount plus a fixed part (the 80 mV step, the comparator and the hold gates).
-Two lag inverters in the low side's turn-off path (0.5 ns at typical, 0.7 ns at slow_hot) offset the fixed part, so the duty error stays centred.
+Two lag inverters in the low side's turn-off path offset the fixed part, so the duty error stays centred.
 
 When en falls, run falls and both requests go off, so both complement rails rise (t_live falls).
 The clear, the release and the reset of the sw sense then follow through plain gates that need no bias, and MO9h pulls hs_on low directly, so the high side turns off within the turn-off path's delay even while the correction holds.
@@ -56,7 +56,8 @@ The low side's output stack has MO7l with its gate at vdrv, so both turn-off sta
 | k | 3/7 | set by the steady averages of sw against duty (see the attempts for the nonlinearity) |
 | I_C | 3 units | one unit is about 11 uA at slow_cold and 40 uA at fast_hot, twice the bias's unit, because the wiring of the drawn core about doubles the capacitance on C_T |
 | I_D | 7 units | a steep ramp at the trip keeps the comparator's delay short |
-| lag | MNlx1 1.0 um (0.7 um before the wiring of the drawn core was counted) | without the lag the duty error at 50% reaches +2.38% at typical and +2.93% at slow_cold |
+| lag | MNlx1 0.8 um, MPlx2 18 um | centres the duty error against the hold's fixed part on the extracted core; MPlx2 keeps the turn-off path after the lag within 0.15 ns at typical |
+| output pull-downs | MO3 48 um over MO7 56 um, MO9h 8 um | hs_on and ls_on carry about 100 fF of drawn wiring besides buffer_hs's and buffer_ls's inputs |
 | sw trip | about 0.65 vin | the slow_cold plateau near vin/2 must not end the charge, while a full swing passes it at once |
 
 ## Results

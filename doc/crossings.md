@@ -22,17 +22,17 @@ The duty bench picks the on-resistance of its output precharge from vin, so at a
 
 ## Results
 
-The tables come from one run of `make crossings` on the schematic of every block, with dead_time at its final design (the pulse-width correction with the hold from the end of the clear). Every block works at every crossing, and no locked row of the duty bench is missed there: the largest duty error is 2.14% (ff_rc_high, 90%), the longest delay 3.20 ns (ss_rc_low, 10%), and the dead times stay within 0.32 to 0.57 ns. sw crosses 50% exactly twice in every period. The level shifter's pull-down edge at its worst crossing (ss_cold_lowvdd_highvin) is 0.41 ns rising and 0.43 ns falling, inside its 0.9 ns budget.
+The tables come from one run of `make crossings` on the schematic of every block, with dead_time sized for the wiring of its drawn layout and the bias giving vbp from its own branch. Every block works at every crossing, and no locked row of the duty bench is missed there: the largest duty error is 1.77% (ff_hot_lowvdd_lowvin, 10%), the longest delay 2.95 ns (ss_rc_low, 10%), and the dead times stay within 0.33 to 0.68 ns. sw crosses 50% exactly twice in every period. The level shifter's pull-down edge at its worst crossing (ss_cold_lowvdd_highvin) is 0.41 ns rising and 0.43 ns falling, inside its 0.9 ns budget. On a 1 V/us fall of vdd the vdd-absent hold comes back between 0.13 V (ss_rc_low) and 0.53 V of vdd.
 
 ### bias
 
 | Corner | sink_ua | source_ua | bias_supply_ua | settle_ns | off_after_ua |
 |---|---|---|---|---|---|
-| ff_hot_lowvdd_lowvin | 16.85 | 16.73 | 35.94 | 21.29 | 0.005142 |
-| ff_rc_high | 5.539 | 5.322 | 16.21 | 10.66 | 4.23e-05 |
-| ss_cold_highvdd_lowvin | 5.818 | 5.639 | 14.08 | 19.98 | 0.0008332 |
-| ss_cold_lowvdd_highvin | 6.81 | 6.383 | 17.34 | 13.74 | 0.000158 |
-| ss_rc_low | 18.46 | 18.46 | 38.99 | 27.83 | 0.01529 |
+| ff_hot_lowvdd_lowvin | 16.85 | 16.75 | 52.74 | 30.72 | 0.00516 |
+| ff_rc_high | 5.539 | 5.658 | 21.79 | 8.902 | 4.562e-05 |
+| ss_cold_highvdd_lowvin | 5.818 | 5.816 | 19.9 | 17.35 | 0.0008361 |
+| ss_cold_lowvdd_highvin | 6.81 | 6.971 | 24.18 | 11.67 | 0.0001615 |
+| ss_rc_low | 18.46 | 18.12 | 57.31 | 58.96 | 0.0153 |
 
 ### buffer
 
@@ -48,31 +48,31 @@ The tables come from one run of `make crossings` on the schematic of every block
 
 | Corner | duty_error_pct | crossings | delay_rise_ns | delay_fall_ns | dead_time_rise_ns | dead_time_fall_ns | valley_ma |
 |---|---|---|---|---|---|---|---|
-| ff_hot_lowvdd_lowvin_duty=0.1 | 0.3962 | 2 | 2.658 | 2.579 | 0.4546 | 0.458 | -30.77 |
-| ff_hot_lowvdd_lowvin_duty=0.5 | 0.1162 | 2 | 2.113 | 2.137 | 0.3742 | 0.4873 | -344.5 |
-| ff_hot_lowvdd_lowvin_duty=0.9 | 0.1798 | 2 | 2.223 | 2.259 | 0.4328 | 0.5184 | -109 |
-| ff_rc_high_duty=0.1 | 1.504 | 2 | 1.537 | 1.838 | 0.3661 | 0.3575 | -96.34 |
-| ff_rc_high_duty=0.5 | 2 | 2 | 1.394 | 1.794 | 0.3156 | 0.344 | -450.2 |
-| ff_rc_high_duty=0.9 | 2.144 | 2 | 1.547 | 1.976 | 0.3699 | 0.3669 | -74.84 |
-| ss_cold_highvdd_lowvin_duty=0.1 | 0.9362 | 2 | 2.135 | 2.322 | 0.4726 | 0.4701 | -44.42 |
-| ss_cold_highvdd_lowvin_duty=0.5 | 1.239 | 2 | 1.829 | 2.077 | 0.4057 | 0.4844 | -356.5 |
-| ss_cold_highvdd_lowvin_duty=0.9 | 1.266 | 2 | 1.949 | 2.202 | 0.4618 | 0.4984 | -83.81 |
-| ss_cold_lowvdd_highvin_duty=0.1 | 1.015 | 2 | 1.92 | 2.123 | 0.3753 | 0.3783 | -83.49 |
-| ss_cold_lowvdd_highvin_duty=0.5 | 1.424 | 2 | 1.747 | 2.032 | 0.3222 | 0.3713 | -446.4 |
-| ss_cold_lowvdd_highvin_duty=0.9 | 1.567 | 2 | 1.867 | 2.18 | 0.3736 | 0.3868 | -100.1 |
-| ss_rc_low_duty=0.1 | 2.026 | 2 | 2.792 | 3.198 | 0.5028 | 0.4654 | -46.43 |
-| ss_rc_low_duty=0.5 | 0.04312 | 2 | 2.451 | 2.46 | 0.4247 | 0.554 | -340.1 |
-| ss_rc_low_duty=0.9 | 0.3087 | 2 | 2.534 | 2.596 | 0.4705 | 0.5714 | -112.6 |
+| ff_hot_lowvdd_lowvin_duty=0.1 | 1.771 | 2 | 2.547 | 2.192 | 0.473 | 0.5654 | -6.158 |
+| ff_hot_lowvdd_lowvin_duty=0.5 | 0.1012 | 2 | 1.951 | 1.93 | 0.3916 | 0.5816 | -344.1 |
+| ff_hot_lowvdd_lowvin_duty=0.9 | 0.1377 | 2 | 2.052 | 2.024 | 0.4168 | 0.6156 | -117.8 |
+| ff_rc_high_duty=0.1 | 0.3809 | 2 | 1.489 | 1.565 | 0.387 | 0.4387 | -75.41 |
+| ff_rc_high_duty=0.5 | 0.8966 | 2 | 1.3 | 1.479 | 0.3349 | 0.4253 | -450.1 |
+| ff_rc_high_duty=0.9 | 0.6922 | 2 | 1.395 | 1.534 | 0.3683 | 0.4513 | -124.1 |
+| ss_cold_highvdd_lowvin_duty=0.1 | 0.7581 | 2 | 2.257 | 2.106 | 0.472 | 0.5545 | -32.31 |
+| ss_cold_highvdd_lowvin_duty=0.5 | 0.9448 | 2 | 1.701 | 1.89 | 0.4025 | 0.5779 | -355.6 |
+| ss_cold_highvdd_lowvin_duty=0.9 | 0.9548 | 2 | 1.808 | 1.998 | 0.4454 | 0.5945 | -93.13 |
+| ss_cold_lowvdd_highvin_duty=0.1 | 0.0924 | 2 | 1.89 | 1.871 | 0.3969 | 0.4669 | -63.26 |
+| ss_cold_lowvdd_highvin_duty=0.5 | 0.447 | 2 | 1.65 | 1.74 | 0.3388 | 0.4624 | -445.2 |
+| ss_cold_lowvdd_highvin_duty=0.9 | 0.3008 | 2 | 1.735 | 1.795 | 0.3763 | 0.4835 | -137.8 |
+| ss_rc_low_duty=0.1 | 1.014 | 2 | 2.948 | 2.745 | 0.5231 | 0.4758 | -17.81 |
+| ss_rc_low_duty=0.5 | 0.2272 | 2 | 2.269 | 2.223 | 0.4405 | 0.6601 | -340.5 |
+| ss_rc_low_duty=0.9 | 0.05344 | 2 | 2.347 | 2.336 | 0.3793 | 0.6806 | -120.5 |
 
 ### hold
 
 | Corner | vdd_release | vdd_off | vdd_assert | idrv_absent | idrv_peak | idrv_up |
 |---|---|---|---|---|---|---|
-| ff_hot_lowvdd_lowvin | 0.8073 | 0.8509 | 0.4778 | 2.524e-09 | 2.722e-06 | 3.557e-08 |
-| ff_rc_high | 0.9984 | 1.035 | 0.7523 | 2.548e-11 | 5.408e-06 | 2.064e-07 |
-| ss_cold_highvdd_lowvin | 1.051 | 1.086 | 0.6249 | 2.103e-11 | 3.988e-06 | 1.202e-08 |
-| ss_cold_lowvdd_highvin | 1.071 | 1.108 | 0.7697 | 2.525e-11 | 5.029e-06 | 1.358e-07 |
-| ss_rc_low | 0.8802 | 0.9248 | 0.4767 | 8.805e-10 | 2.544e-06 | 2.475e-08 |
+| ff_hot_lowvdd_lowvin | 0.8826 | 0.9427 | 0.2032 | 2.524e-09 | 5.786e-06 | 3.557e-08 |
+| ff_rc_high | 1.061 | 1.114 | 0.5261 | 2.548e-11 | 1.082e-05 | 2.064e-07 |
+| ss_cold_highvdd_lowvin | 1.118 | 1.167 | 0.2443 | 2.103e-11 | 8.71e-06 | 1.202e-08 |
+| ss_cold_lowvdd_highvin | 1.137 | 1.191 | 0.4807 | 2.525e-11 | 1.034e-05 | 1.358e-07 |
+| ss_rc_low | 0.9604 | 1.022 | 0.1334 | 8.805e-10 | 5.55e-06 | 2.475e-08 |
 
 ### sequencer
 
