@@ -13,26 +13,12 @@ Four effects added up.
 
 The resizing for the wiring is now in the design. Each timer current is twice the bias's unit (MBN is W4 L2), so the ramps keep their schematic slopes on the larger C_T, and k stays 3/7 because both mirror chains scale together. The divider is CSW 8.3 x 8.3 um over CSG 2 x 2 um, which gives about 0.7 with the wiring counted, and the sense inverter is 8/8 um. The side latches, the release latch, the clear, the hold and the output stacks have stronger devices, and LAG_N is 1.0 um to re-centre the low side's lag against the extracted delays.
 
-Probed duty runs on the extracted core found three more causes, each fixed by sizing.
+Probed duty runs on the extracted core found more causes.
 
 - At 90% the level shifter lifts hs_n only to about 2 V within the 2 ns low pulse at slow_hot. The rail inverter h_nb (2 um N) never fell, the side latch was not set, and the request came back only through hs_p's slow rise, about 3 ns late. MNnb is 16 um (trip near 1.1 V) and the side latch's NANDs are 16 um P (X_lr) and 12 um N (X_ls), so the latch flips within the pulse.
 - At slow_cold and 90% ls_on is on for only about 0.5 ns. The clear (MNclra 2 um) and the release latch's reset (4 um gates on 60 to 110 fF) missed it in every other period, so the next period had no hold. MNclra is 12 um, rlr has 12 um P and rlq 12 um N.
-- The wiring of vbp ran beside t_holdb and ls_on, whose edges move vbp by about 0.28 V and vbn by up to 11% in every period, so the wake bench never sees vbn within 2% for good. CBP now sits in the side MIM row, which halves vbp's wiring, but the kick is not yet small enough.
+- The wiring of vbp ran beside t_holdb and ls_on, whose edges moved vbp by about 0.28 V and vbn by up to 11% in every period, so the wake bench never saw vbn within 2% for good. The bias cell now gives vbp from its own unit branch, the vbp spine runs between the supply spines, and CBP sits in the side MIM row (see "Bias start-up with the drawn dead_time").
+- C_T's spine ran beside those of sw and t_swx (3.6 and 3.5 fF), so each rise of sw lifted C_T about 0.2 V above the comparator's trip, and the hold's fixed part reached 1.6 ns at slow_cold. t_ct's spine now runs between the supply spines, under 0.6 fF from sw and t_swx.
+- With MO9h beside the high side's keeper, MPlx2 at 18 um and MO3 and MO7 at 48 and 56 um for the core's turn-off rows, LAG_N is 0.8 um to centre the duty error again.
 
-The three attempts are recorded in "Extracted dead_time, attempt 1" to "attempt 3". Until every row holds, the macro benches simulate the dead_time schematic, and signoff/pending says so.
-
-## Result
-
-Extracted core, `signoff sim signoff/samdriv.toml duty --corner C --samples 0 --at duty=D`, no mismatch (run r3_matrix). The full table is in "Extracted dead_time, attempt 3", section Result. Twelve of fifteen points meet every duty row, with the duty error within +0.13% to +1.70% there.
-
-| Corner | Duty | duty_error (%) | dead_time_rise (ns) | Crossings | Row missed |
-|---|---|---|---|---|---|
-| slow_cold | 10% | +1.14 | 0.70 | 4 | sw_crossings |
-| slow_cold | 90% | +3.06 | 0.58 | 2 | duty_error |
-| slow_hot | 10% | +3.81 | 0.79 | 4 | duty_error, sw_crossings |
-
-At 10% sw rises through vin/2 on the weak coil valley about 0.33 ns after gl falls and falls back before gh turns on, because the high side's turn-on path takes 0.9 ns from ls_on to hs_on at slow_hot (about 430 fF on hs_on). At slow_cold and 90% the hold's fixed part, about 1.0 ns from the request going off to hs_on falling, exceeds the low side's lag of 0.87 ns.
-
-The wake bench on this design gave wake_ns 152 ns and bias_settle_ns 296 ns at typical (run r3_wake_typical), against 120 ns.
-
-The dead_time schematic with these sizes, which the macro benches still simulate, gave duty errors of -0.80% to +0.65% at typical and slow_hot and 10%, 50% and 90% duty, but sw crossed vin/2 four times at typical and 10% (run r3_schematic, `--schematic`), so the sw_crossings row now misses on the schematic there as well.
+Four attempts are recorded in "Duty error on the extracted core, attempt 1" to "attempt 4". The macro benches in signoff/samdriv.toml now simulate the extracted dead_time and level_shifter.
