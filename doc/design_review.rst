@@ -208,7 +208,9 @@ currents probed in a copy of the design.
      - serious
      - A per-cycle pulse-width correction in dead_time stretches each sw
        pulse by a share of its own rising lateness (``doc/correction.md``).
-     - ``make linearity`` (``doc/linearity.md``), duty rows at every corner
+     - ``make linearity`` (``doc/linearity.md``), duty rows at every corner;
+       on the extracted core the endpoint figure still misses 1% at every
+       corner, and the nonlinearity row is pending
    * - C2
      - slow_cold at 10%: delay_fall reads 0.176 ns, because the pwm fall is
        paired with the ring-back dip of sw after its rise. The true delay is
@@ -223,7 +225,9 @@ currents probed in a copy of the design.
        valley moves 90 mA and the duty 0.44%.
      - serious
      - The start of the duty bench is corrected at its cause, at every duty.
-     - steady rows at 10%, 20%, 50% and 90%, typical and slow_hot
+     - steady rows at 10%, 20%, 50% and 90%, typical and slow_hot; on the
+       extracted core they miss at slow_hot and 10% alone, where sw itself
+       does not settle (pending)
    * - C4
      - fast_hot at 90% with mismatch: the rising dead time is 0.223 ns
        against the 0.2 ns minimum.

@@ -41,43 +41,46 @@ The leaf blocks are xschem schematics in xschem/. dead_time, buffer_hs and buffe
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/samdriv.toml` over the five corners of the locked limits (typical, slow_cold, slow_hot, fast_cold, fast_hot), at 10%, 50% and 90% duty where a row asks for it, and the same figures come out of `make test`.
-The level shifter is simulated from its extracted layout and every other block from its schematic (see "Drawn core" below).
-The worst value over the corners and duties is given with the place where it occurred.
+The figures below come from one run of `signoff run signoff/samdriv.toml` over the five corners of the locked limits (typical, slow_cold, slow_hot, fast_cold, fast_hot), at 10%, 50% and 90% duty where a row asks for it; `make test` runs the same.
+The level shifter and the dead-time generator are simulated from their extracted layouts (capacitance only), and the bias, the buffers, the switches and the sequencer from their schematics, so every figure here is of the extracted core.
+The worst value over the corners, duties and samples is given with the place where it occurred.
+That run ended SIGNOFF FAIL, because the two steady rows at slow_hot and 10% were not yet in signoff/pending; they are now, and every other miss below was already there.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Duty error, typical | at most 3% | 0.72% | typical, 90% | met |
-| Duty error, every corner | at most 3% | 2.05% | slow_hot, 10% | met |
-| Duty error, 10 mismatch samples | at most 3% | 0.71% | typical, 50% | met |
-| Delay, rising edge | at most 5 ns (stretch 3 ns) | 2.89 ns | slow_hot, 10% | met, stretch met |
-| Delay, falling edge | at most 5 ns (stretch 3 ns) | 3.30 ns | slow_hot, 10% | met, stretch missed |
-| Dead time, rising | 0.2 to 1.5 ns | 0.254 to 0.552 ns | fast_cold, 50% (least) | met |
-| Dead time, falling | 0.2 to 1.5 ns | 0.304 to 0.626 ns | fast_cold, 50% (least) | met |
-| Dead time, 10 mismatch samples | 0.2 to 1.5 ns | 0.328 rising, 0.418 falling | typical, 50% | met |
-| Dead time rising, 10 mismatch samples, fast corners | 0.2 to 1.5 ns | 0.245 ns | fast_cold, 50% | met |
-| Gate-drive current, 50% duty | at most 14 mA | 5.04 mA | typical | met |
-| Power-down current, 105 C | at most 20 uA | 0.95 uA | fast_hot | met |
-| Wake-up, en to first sw edge | at most 200 ns | 152 ns | slow_hot | met |
-| Bias start-up | at most 120 ns | 101 ns | slow_hot | met |
-| Lone 1 ns pulse at sw (stretch) | at least 0.5 ns | 1.26 ns | fast_cold | met |
-| Coil peak, duty bench | under 1 A | 0.70 A | fast_cold, 50% | met |
-| Coil peak, wake bench | under 1 A | 0.53 A | fast_cold | met |
-| sw crossings of 50% per period | exactly 2 | 4 | fast_hot, 10% | missed, pending |
-| Duty bench start, valley change to clock 39 | at most 5 mA | 0.61 mA | slow_hot, 90% | met |
-| Duty bench start, duty change to clock 39 | at most 0.2% | 0.015% | typical, 90% | met |
-| Power-up, gh from vin and gl, vdd absent | at most 0.5 V | 82 uV and 17 uV | slow_hot, fast_hot | met |
-| Power-up, coil current | at most 10 mA | 34.9 mA | fast_hot, both latches on | missed, pending |
-| Power-up, rails and side latches from off | at most 0.5 V | 3.7 uV | fast_hot | met |
-| Disable inside the hold, en to high side off | at most 5 ns | 2.86 ns | slow_hot | met |
-| Disable inside the hold, coil peak | under 1 A | 0.59 A | fast_hot | met |
+| Duty error, typical | at most 3% | 0.74% | typical, 90% | met |
+| Duty error, every corner | at most 3% | 3.57% | slow_hot, 10% | missed, pending |
+| Duty error, 10 mismatch samples | at most 3% | 0.99% | typical, 50% | met |
+| Delay, rising edge | at most 5 ns (stretch 3 ns) | 4.07 ns | slow_hot, 10% | met, stretch missed |
+| Delay, falling edge | at most 5 ns (stretch 3 ns) | 4.24 ns | slow_hot, 10% | met, stretch missed |
+| Dead time, rising | 0.2 to 1.5 ns | 0.303 to 0.808 ns | fast_hot, 90% (least) | met |
+| Dead time, falling | 0.2 to 1.5 ns | 0.407 to 1.052 ns | fast_hot, 10% (least) | met |
+| Dead time, 10 mismatch samples | 0.2 to 1.5 ns | 0.551 rising, 0.749 falling | typical, 50% | met |
+| Dead time rising, 10 mismatch samples, fast corners | 0.2 to 1.5 ns | 0.299 ns | fast_hot, 90% | met |
+| Gate-drive current, 50% duty | at most 14 mA | 6.31 mA | typical | met |
+| Power-down current, 105 C | at most 20 uA | 0.96 uA | fast_hot | met |
+| Wake-up, en to first sw edge | at most 200 ns | 153 ns | slow_hot | met |
+| Bias start-up | at most 120 ns | 38.8 ns | slow_cold | met |
+| Lone 1 ns pulse at sw (stretch) | at least 0.5 ns | 1.35 ns | fast_cold | met |
+| Coil peak, duty bench | under 1 A | 0.71 A | fast_cold, 50% | met |
+| Coil peak, wake bench | under 1 A | 0.46 A | fast_cold | met |
+| sw crossings of 50% per period | exactly 2 | 4 | slow_cold and slow_hot, 10% | missed, pending |
+| Duty bench start, valley change to clock 39 | at most 5 mA | 8.45 mA | slow_hot, 10% | missed, pending |
+| Duty bench start, duty change to clock 39 | at most 0.2% | 0.675% | slow_hot, 10% | missed, pending |
+| Power-up, gh from vin and gl, vdd absent | at most 0.5 V | 82 uV and 16 uV | slow_hot, fast_hot | met |
+| Power-up, coil current | at most 10 mA | 1.78 mA | fast_cold | met |
+| Power-up, rails and side latches from off | at most 0.5 V | 7.2 uV | fast_hot | met |
+| Disable inside the hold, en to high side off | at most 5 ns | 3.65 ns | slow_hot | met |
+| Disable inside the hold, coil peak | under 1 A | 0.61 A | fast_hot | met |
 | Nonlinearity, model agreement, sequencer rows | | | | not built, pending |
 
 The planted fault of the macro (the bias start-up left ungated) fails power_down, so the faults check passes.
 
-The averaged output is recorded against duty on the schematic in "Averaged output against duty" (doc/linearity.md, `make linearity`). With the correction its endpoint nonlinearity is 0.33 to 0.51% of vin at typical, slow_cold, fast_cold and fast_hot, and 2.35% at slow_hot, where 10% to 12% duty give the same output. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed slow_hot.
+At slow_hot and 10% duty the extracted core does not settle: the coil and the 100 nF output ring at their resonance (about 3.9 MHz, 0.6% of vin from peak to peak in the clock averages of sw, with no decay over 80 clocks), so the steady rows, the duty error and the crossings all miss there. At low duty the high side's request goes off before sw rises, so the correction's hold is released by sw and not by pwm, the averaged sw then rises with the coil current, and the wiring of the drawn core lengthens that release (doc/failures/dead_time-low-duty-output-ringing.md). On the schematic with the same sizes, slow_hot and 10% gives -1.04% and two crossings.
 
-The drawn core (signoff/core.toml) passes DRC and LVS for both cells, its extraction runs, the level shifter's four delay rows and the dead-time generator's two turn-on rows are met at every corner on the extracted netlists, and the planted fault (a MIM of dead_time left open) is caught by LVS. The dead-time generator's turn-off rows judge the turn-off path apart from the correction's hold and the low side's lag. They are met at three corners and missed and pending at typical (0.205 and 0.272 ns against 0.15 ns) and slow_hot (0.314 and 0.393 ns against 0.3 ns), where the output stacks are too weak for the wiring on hs_on and ls_on and the low side's last lag inverter is too weak for its load (see "Drawn core", Known problems).
+The averaged output is recorded against duty in "Averaged output against duty" (doc/linearity.md, `make linearity`). On the schematic its endpoint nonlinearity is 0.33 to 0.51% of vin at four corners and 2.35% at slow_hot. On the extracted core it is 1.01% at typical, 1.78% at slow_cold, 1.09% at fast_cold and 1.61% at fast_hot, and about 4.2% at slow_hot by hand from runs that are not steady, because the transfer is flat at the lowest duties. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed it.
+
+The drawn core (`signoff run signoff/core.toml`) ends SIGNOFF PASS: DRC and LVS pass for both cells, its extraction runs, the level shifter's four delay rows and the dead-time generator's four turn-off and two turn-on rows are met at every corner on the extracted netlists, and the planted fault (a MIM of dead_time left open) is caught by LVS (see "Drawn core").
 
 signoff/pending lists every item that is still open, each with its best figure and its reason.
 
@@ -87,9 +90,9 @@ The on-resistance of the switch arrays at typical (vgs 3.3 V, 25 C) is 0.69 ohm 
 
 ### Run time
 
-That signoff run took 13 minutes on 8 cores with six simulations at once (10 minutes within `.ci/run`), and `signoff run signoff/core.toml` about 1.5 minutes within `.ci/run`. With six runs sharing the machine, one duty run (13 clocks) took about 35 s, a steady run (40 clocks) 95 s, a wake run 120 s, a disable run 100 s, a pulse run 22 s, a powerup run 8 s and a powerdown run 5 s.
+The signoff run of the macro above took 48 minutes of spec simulations with five runs at once on 8 cores, sharing the machine with `make linearity` for its first half, and `signoff run signoff/core.toml` took 4.6 minutes of spec simulations with three runs at once. Median run times there, with five to eight runs sharing the machine: a duty run (13 clocks) 110 s, a steady run (40 clocks) 330 s, a wake run 340 s, a disable run 340 s, a pulse run 82 s, a powerup run 21 s and a powerdown run 14 s.
 
-The whole of `.ci/run` (build, tests, both sign-off runs) took 11 minutes 51 seconds on 8 cores, on a clean clone with an empty HOME.
+The whole of `.ci/run` (build, tests, both sign-off runs) was last timed on the design before both cells were simulated extracted, at 11 minutes 51 seconds.
 
 ## Getting started
 
@@ -109,8 +112,8 @@ Longer runs are make targets whose results are kept in doc/:
 | Target | What it runs | Record |
 |---|---|---|
 | `make steady` | the steady bench at 10%, 20%, 50% and 90% duty, typical and slow_hot | the steady rows |
-| `make linearity` | steady averages of sw at 11 duties and five corners, about 16 minutes | doc/linearity.md |
-| `make crossings` | every block bench and the duty bench at the crossings of the ranges, about 2 minutes | doc/crossings.md |
+| `make linearity` | steady averages of sw at 11 duties and five corners, 70 minutes on the extracted core; it stops with an error at slow_hot, whose runs at 10% to 13% are not steady | doc/linearity.md |
+| `make crossings` | every block bench and the duty bench at the crossings of the ranges, on the schematic, about 10 minutes | doc/crossings.md |
 | `make plot` | the picture of the drawn core from its GDS | doc/core.png |
 
 `make clean` removes build/.
@@ -134,12 +137,14 @@ benches/measure.inc holds the duty measurements, and tests/measure.test runs the
 
 ## Drawn core
 
-The level shifter and the dead-time generator are drawn by one Magic Tcl script, layout/core.tcl, which `make` runs. signoff/core.toml judges their DRC, LVS and extraction and holds their own delay rows. The macro benches simulate the extracted level shifter. dead_time is drawn and matches its schematic, but on its extraction the macro missed its duty rows at four of fifteen points even after a resizing, so the macro benches keep its schematic for now (doc/failures/dead_time-extracted-wiring.md).
+The level shifter and the dead-time generator are drawn by one Magic Tcl script, layout/core.tcl, which `make` runs. signoff/core.toml judges their DRC, LVS and extraction and holds their own delay rows. Every macro bench in signoff/samdriv.toml simulates both cells from their extracted netlists (capacitance only), and the bias, the buffers, the switches and the sequencer from their schematics.
 
-| Cell | Area | Devices | Wiring |
-|---|---|---|---|
-| level_shifter | 12,960 um2 | 43 | 655 fF |
-| dead_time | 47,626 um2 | 187 | about 2.4 pF |
+| Cell | Size | Area | Devices (LVS) | Wiring (extracted) |
+|---|---|---|---|---|
+| level_shifter | 98.8 x 144.3 um | 14,252 um2 | 52 | 676 fF |
+| dead_time | 203.1 x 315.6 um | 64,090 um2 | 191 | 2.91 pF |
+
+Sizes come from the GDS that `make layout` writes, device counts from netgen's report and the wiring from the sum of the extracted capacitors, both in the typical run of `make linearity`.
 
 ![Drawn core](doc/core.png)
 

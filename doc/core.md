@@ -10,8 +10,8 @@ The picture is drawn from the two GDS files by layout/plot.py. You can redraw it
 
 | Cell | Size | Area | Devices | Wiring (extracted) |
 |---|---|---|---|---|
-| level_shifter | 91.1 x 142.3 um | 12,960 um2 | 43 | 655 fF |
-| dead_time | see the GDS | 47,626 um2 | 187 | about 2.4 pF |
+| level_shifter | 98.8 x 144.3 um | 14,252 um2 | 44 | 676 fF |
+| dead_time | 203.1 x 315.6 um | 64,090 um2 | 187 | 2,909 fF |
 
 The level shifter is described in the Layout section of "Level shifter". dead_time has the ports of its schematic, each labelled on its metal3 spine in the top cell. The inner nets that the dead-time bench probes (h_reqb, t_holdb, l_reqb, l_reqbd) are labelled the same way, so the extracted netlist keeps their names even where LVS fails. They are no ports.
 
@@ -54,13 +54,13 @@ When the schematic changes, `make layout` redraws dead_time from the new netlist
 
 ## Results
 
-Run: `signoff run signoff/core.toml` on the final layout, capacitance only.
+Run: `signoff run signoff/core.toml` on the final layout, capacitance only. Its verdict was SIGNOFF PASS, with every row met at every corner. The device counts are LVS's, after parallel devices are merged and dummies dropped.
 
 | Check | level_shifter | dead_time |
 |---|---|---|
 | DRC, KLayout and Magic | no violation | no violation |
-| LVS | 43 devices and 9 ports match | 187 devices and 12 ports match |
-| planted fault (Ch top plate open) | | caught by LVS |
+| LVS | 44 devices and 9 ports match | 187 devices and 12 ports match |
+| planted fault (Ch top plate open) | | caught by LVS (h_rc split in two) |
 
 The dead-time bench (benches/dead_time.sp) is the macro's own duty bench at 50% duty, so that dead_time is driven by the level shifter and the bias cell, loaded by both buffers, and sees gl and sw from the real power stage and coil. Every edge is taken between vdrv/2 points. The turn-off rows judge the turn-off path alone, because the hold of the pulse-width correction and the low side's lag are part of the correction's timer offset, which the duty-error budget carries. The bench also prints the whole turn-off edges, the hold and the lag, and no row judges them.
 
@@ -77,32 +77,27 @@ The dead-time bench (benches/dead_time.sp) is the macro's own duty bench at 50% 
 
 The turn-off limits are the turn-off path's budget, which asks for the two sides to match as well. The turn-on window comes from the dead-time limit of 0.2 to 1.5 ns at the switch gates. The buffers only ever shorten the generator's turn-on edge on its way to the gates. At the fast corners, where the edge is shortest, they take up to 0.15 ns off the rising edge of sw and up to 0.05 ns off the falling one (schematic, the bench's gate_rise_ns and gate_fall_ns), so these are added to the 0.2 ns minimum.
 
-The figures below come from `signoff run signoff/core.toml` on the design with the probe labels, on the extracted netlists (ns):
+The figures below come from that run of `signoff run signoff/core.toml`, on the extracted netlists (ns):
 
 | Corner | path_hs | path_ls | on_hs | on_ls | off_hs | off_ls | hold | lag |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.205 | 0.272 | 0.737 | 0.705 | 2.294 | 1.492 | 1.721 | 1.057 |
-| slow_cold | 0.186 | 0.279 | 0.863 | 0.853 | 2.845 | 1.617 | 2.245 | 1.142 |
-| slow_hot | 0.314 | 0.393 | 0.967 | 0.917 | 2.859 | 2.095 | 2.027 | 1.466 |
-| fast_cold | 0.135 | 0.203 | 0.571 | 0.554 | 1.950 | 1.126 | 1.551 | 0.808 |
-| fast_hot | 0.225 | 0.286 | 0.661 | 0.620 | 1.912 | 1.470 | 1.342 | 1.037 |
+| typical | 0.130 | 0.148 | 0.701 | 0.750 | 1.465 | 1.209 | 0.881 | 0.895 |
+| slow_cold | 0.137 | 0.162 | 0.806 | 0.832 | 1.724 | 1.331 | 1.084 | 0.970 |
+| slow_hot | 0.187 | 0.217 | 0.926 | 0.997 | 1.839 | 1.692 | 1.018 | 1.234 |
+| fast_cold | 0.097 | 0.108 | 0.534 | 0.562 | 1.209 | 0.916 | 0.786 | 0.692 |
+| fast_hot | 0.133 | 0.145 | 0.622 | 0.680 | 1.164 | 1.174 | 0.605 | 0.880 |
 
-On the schematic (`signoff sim signoff/core.toml dead_time --schematic`, one run at each of typical and slow_hot) the path is 0.161 ns (high side) and 0.196 ns (low side) at typical, and 0.230 and 0.280 ns at slow_hot.
+Both turn-off paths meet 0.15 ns at typical and 0.3 ns at every corner, and both turn-on edges lie inside their windows at every corner. The margin is smallest on the low side's path at typical, 0.148 ns against 0.15 ns. The low side's path is still 0.01 to 0.03 ns slower than the high side's.
 
-Both turn-on rows are met at every corner. Both turn-off paths miss 0.3 ns at slow_hot and 0.15 ns at typical, and meet 0.3 ns at the other three corners. The low side's path is 0.06 to 0.09 ns slower than the high side's at every corner. Known problems gives the causes, and signoff/pending lists the rows. An earlier state of the design, before the hold was closed at the end of the clear, left the high side held for good on the extracted core at typical, slow_cold and slow_hot (see Known problems).
+The level shifter's delays in the same run are 0.324 ns (rising) and 0.316 ns (falling) at typical, against 0.35 ns, and at most 0.467 ns (rising, slow_hot) over the corners, against 0.9 ns.
 
-samdriv.toml simulates the extracted level_shifter in every macro bench. dead_time stays a schematic there, because on its extracted netlist the duty rows are missed. With the state of dead_time just before MO9h was added, the duty bench gave +4.56% at typical and 50% and +12.9% at slow_hot and 10% (`signoff sim signoff/samdriv.toml duty --samples 0` with dead_time's layout key). A resizing for the wiring, tried afterwards, still missed four of fifteen points (doc/failures/dead_time-extracted-wiring.md). signoff/pending lists what is left.
+Every macro bench in signoff/samdriv.toml simulates both cells from their extracted netlists. The results are in the README and in "Pulse-width correction in dead_time", section Results.
 
-## Known problems
+## Turn-off path on the extracted core
 
-The first item below was seen on the earlier state of dead_time named above.
+An earlier state of the layout and the schematic missed both turn-off rows at typical (0.205 and 0.272 ns against 0.15 ns) and at slow_hot (0.314 and 0.393 ns against 0.3 ns). hs_on and ls_on carried 127 and 131 fF of wiring: both cross the axis, because each side's output gates the other side's interlock (MO5, MPoe, MO6), and they ran on neighbouring metal3 spines with 26 fF between them. hs_on also ran 210 um down to MO9h, which no side plan named, so it fell into the timer's NMOS rows. Each output was pulled down through a series stack of MO3 (20 um) over MO7 (24 um), and the low side's l_reqbd was lifted by a 6 um MPlx2 from the lag's slowly falling l_rq1.
 
-- The high side is held for good on the extracted core at typical, slow_cold and slow_hot. The divider on sw (t_swx) is held at 0 V while t_clear is high, and t_clear falls through a stack of two 2 um PMOS (t_clearb) and an inverter after ls_on falls. gl falls through buffer_ls at about the same time, and the node swings at once at 50% duty. On the schematic at typical, t_clear falls 0.06 ns after sw has risen, and the divider survives only because its reset device is weak. On the extracted core (62 fF of wiring on t_clearb, 17 fF on t_clear) it falls about 1.5 ns after sw has risen, so the sense misses the rise. The hold then waits for the overflow detector, which cannot trip while the discharge runs, and hs_on stays high. In copies of the final extraction, a quarter of the wiring on t_clearb and t_clear (about 20 fF together) still leaves the high side held at typical, and only with none does the bench run. The placements tried here (timer rows of 25 to 90 um, the clear gates in the sense rows, the t_clearb loads there too) left 53 to 70 fF on t_clearb. The fix belongs in the circuit: the clear must release well before gl falls.
-- Both turn-off paths miss 0.3 ns at slow_hot and 0.15 ns at typical on the extracted core. hs_on and ls_on carry 127 and 131 fF of wiring. Both cross the axis, because each side's output gates the other side's interlock (MO5, MPoe, MO6), and they run on neighbouring metal3 spines with 26 fF between them. hs_on also runs 210 um down to MO9h, which no side plan names, so it falls into the timer's NMOS rows. ls_on runs 290 um down to the clear gate (MPclra, MNclra) in the sense rows. Each output is pulled down through a series stack of MO3 (20 um) over MO7 (24 um).
-- The low side is slower than the high side by 0.06 to 0.09 ns, at every corner. h_reqb is lifted by the 20 um MDh, while l_reqbd is lifted by the 6 um MPlx2 from the lag's slowly falling l_rq1, and both drive the same gates (MO1 at 48 um, MO3 at 20 um). l_reqbd rises in 0.55 ns (20 to 80%) at typical and 0.79 ns at slow_hot, so MO3l is still turning on as ls_on falls.
-- The layout fault is aimed at LVS. Ch is about 20 fF behind about 1 kohm, so leaving its top plate open shortens on_hs by about 20 ps, well inside the window at every corner.
-
-Copies of the extracted netlist from that run, edited and simulated with ngspice on the deck that `signoff sim signoff/core.toml dead_time` writes, separate the causes. The table gives the path of the high side, then the low side (ns). A copy that changes one side gives that side alone. The rows with MO9h in the side row use the layout redrawn with MO9h in side_only and extracted by `signoff extract signoff/core.toml dead_time`.
+Copies of that extracted netlist, edited and simulated with ngspice on the deck that `signoff sim signoff/core.toml dead_time` writes, separated the causes. The table gives the path of the high side, then the low side (ns). A copy that changes one side gives that side alone. The rows with MO9h in the side row use the layout redrawn with MO9h in side_only and extracted by `signoff extract signoff/core.toml dead_time`.
 
 | Copy of the extraction | typical | slow_hot |
 |---|---|---|
@@ -116,4 +111,11 @@ Copies of the extracted netlist from that run, edited and simulated with ngspice
 | MPlx2 at 18 um | | 0.337 (low side) |
 | MPlx2 at 18 um, MO3l and MO7l doubled | 0.138 (low side) | 0.205 (low side) |
 
-The fix therefore needs the schematic as well as the layout: MPlx2 from 6 to 18 um, MO3h and MO3l from 20 to 40 um, MO7h and MO7l from 24 to 48 um, and MO9h placed in side_only next to MK3h. The rows with doubled devices show these changes, each added device drawn as a repeated instance. They load t_holdb more, which lengthens the hold by about 0.09 ns at typical, and they shorten the lag (0.96 against 1.06 ns at typical), so LAG_N must be set again against the duty error at 50%. These changes are not in the design yet.
+The design now has MO9h in side_only next to MK3h, MPlx2 at 18 um, MO3 at 48 um and MO7 at 56 um on both sides, and LAG_N at 0.8 um to centre the duty error again, which gives the table above.
+
+An earlier state still, before the hold was closed at the end of the clear, left the high side held for good on the extracted core at typical, slow_cold and slow_hot, because the clear released about 1.5 ns after sw had risen and the sw sense missed the rise ("dead_time: the high side held for good on the extracted core" in doc/failures/).
+
+## Known problems
+
+- The layout fault is aimed at LVS. Ch is about 20 fF behind about 1 kohm, so leaving its top plate open shortens on_hs by about 20 ps, well inside the window at every corner.
+- The wiring of the drawn core lengthens the release of the correction's hold, so at low duty the sw pulse is set by the release and not by pwm. This is behind the three misses of the macro on the extracted core: the duty error at slow_hot and 10%, the four crossings at slow_cold and slow_hot and 10%, and the nonlinearity (see signoff/pending).

@@ -62,32 +62,39 @@ The low side's output stack has MO7l with its gate at vdrv, so both turn-off sta
 
 ## Results
 
-Duty bench on the schematic, one run per corner and duty (`signoff sim` with `--samples 0`). Delays and dead times are in ns, the valley in mA, the coil peak in A.
+Duty bench on the extracted core, from one run of `signoff run signoff/samdriv.toml` (level_shifter and dead_time from their extracted layouts, capacitance only, the other blocks from their schematics; no mismatch). Delays and dead times are in ns, the valley in mA, the coil peak in A.
 
-| Corner | Duty | Duty error | Delay rise | Delay fall | Dead time rise | Dead time fall | Valley | Peak |
-|---|---|---|---|---|---|---|---|---|
-| typical | 10% | +0.25% | 2.10 | 2.15 | 0.40 | 0.41 | -52 | 0.33 |
-| typical | 50% | +0.69% | 1.81 | 1.95 | 0.34 | 0.41 | -398 | 0.64 |
-| typical | 90% | +0.76% | 1.93 | 2.08 | 0.39 | 0.43 | -109 | 0.26 |
-| slow_cold | 10% | +0.97% | 2.28 | 2.48 | 0.47 | 0.47 | -45 | 0.32 |
-| slow_cold | 50% | +1.27% | 1.98 | 2.23 | 0.40 | 0.48 | -357 | 0.60 |
-| slow_cold | 90% | +1.31% | 2.10 | 2.36 | 0.46 | 0.49 | -82 | 0.24 |
-| slow_hot | 10% | +2.09% | 2.80 | 3.22 | 0.55 | 0.48 | -46 | 0.35 |
-| slow_hot | 50% | +0.45% | 2.45 | 2.54 | 0.47 | 0.60 | -343 | 0.58 |
-| slow_hot | 90% | +1.01% | 2.51 | 2.72 | 0.49 | 0.61 | -99 | 0.23 |
-| fast_cold | 10% | +0.70% | 1.56 | 1.70 | 0.30 | 0.31 | -84 | 0.36 |
-| fast_cold | 50% | +0.95% | 1.39 | 1.58 | 0.25 | 0.30 | -447 | 0.70 |
-| fast_cold | 90% | +0.81% | 1.50 | 1.66 | 0.31 | 0.32 | -115 | 0.28 |
-| fast_hot | 10% | -0.41% | 2.10 | 2.01 | 0.36 | 0.38 | -56 | 0.34 |
-| fast_hot | 50% | +0.14% | 1.78 | 1.81 | 0.29 | 0.38 | -438 | 0.69 |
-| fast_hot | 90% | +0.08% | 1.89 | 1.90 | 0.34 | 0.41 | -144 | 0.28 |
+| Corner | Duty | Duty error | Delay rise | Delay fall | Dead time rise | Dead time fall | Crossings | Valley | Peak |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 10% | +0.20% | 2.62 | 2.66 | 0.63 | 0.42 | 2 | -47 | 0.32 |
+| typical | 50% | +0.65% | 2.28 | 2.41 | 0.56 | 0.75 | 2 | -404 | 0.65 |
+| typical | 90% | +0.74% | 2.38 | 2.53 | 0.35 | 0.77 | 2 | -119 | 0.26 |
+| slow_cold | 10% | +0.86% | 3.36 | 3.11 | 0.72 | 0.42 | 4 | -42 | 0.32 |
+| slow_cold | 50% | +1.30% | 2.56 | 2.82 | 0.67 | 0.85 | 2 | -364 | 0.61 |
+| slow_cold | 90% | +1.92% | 2.58 | 2.97 | 0.44 | 0.86 | 2 | -77 | 0.24 |
+| slow_hot | 10% | +3.57% | 4.07 | 4.24 | 0.81 | 0.56 | 4 | -47 | 0.38 |
+| slow_hot | 50% | -0.14% | 3.12 | 3.09 | 0.77 | 1.05 | 2 | -348 | 0.59 |
+| slow_hot | 90% | -0.42% | 3.47 | 3.38 | 0.41 | 1.02 | 2 | -135 | 0.25 |
+| fast_cold | 10% | +0.03% | 1.97 | 1.97 | 0.47 | 0.54 | 2 | -68 | 0.34 |
+| fast_cold | 50% | +1.02% | 1.75 | 1.95 | 0.42 | 0.55 | 2 | -452 | 0.71 |
+| fast_cold | 90% | +0.91% | 1.85 | 2.03 | 0.42 | 0.57 | 2 | -123 | 0.28 |
+| fast_hot | 10% | -0.07% | 2.52 | 2.50 | 0.55 | 0.41 | 2 | -56 | 0.34 |
+| fast_hot | 50% | -0.64% | 2.21 | 2.08 | 0.49 | 0.69 | 2 | -439 | 0.70 |
+| fast_hot | 90% | -0.60% | 2.29 | 2.17 | 0.30 | 0.72 | 2 | -166 | 0.29 |
 
-sw crosses vin/2 exactly twice in each period in every run, slow_cold at 10% included. The drive current at typical and 50% is 4.98 mA.
+The duty error is within -0.64% to +1.92% at fourteen of fifteen points and +3.57% at slow_hot and 10%, where it misses the 3% limit.
+sw crosses vin/2 four times in a period at slow_cold and slow_hot and 10%, and twice everywhere else.
+Both misses are in signoff/pending, with the attempts on them.
+The drive current at typical and 50% is 6.31 mA.
 
-The averaged output against duty is recorded in "Averaged output against duty", section "Results with the pulse-width correction". Its endpoint figure is 0.33 to 0.51% at four corners and 2.35% at slow_hot, where 10% to 12% duty give the same output (see the attempts for the nonlinearity).
+On the schematic, with the same sizes, slow_hot and 10% gave -1.04% with two crossings (`signoff sim signoff/samdriv.toml duty --corner slow_hot --at duty=0.1 --samples 0 --schematic`).
+The wiring of the drawn core lengthens the release chain and the turn-off of hs_on, so every sw pulse at low duty comes out longer.
+
+The averaged output against duty is recorded in "Averaged output against duty", sections "Results with the pulse-width correction" (schematic) and "Results on the extracted core".
+On the extracted core its endpoint figure is 1.01 to 1.78% at four corners, and at slow_hot sw is not steady from 10% to 13% duty, because the sw pulse there is set by the release and not by pwm (see Hazards).
 
 ## Hazards
 
-- At slow_hot and 10% to 12% duty the high side's request goes off before the charge starts, so the release waits for sw alone and every pulse comes out about 2.4 ns wide, whatever the pwm width. The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path. In a trial, a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
-- A lone 1 ns pwm pulse is held to 1.59 ns at sw at typical, 2.12 ns at slow_hot and 1.60 ns at fast_hot (pulse bench, schematic).
+- At low duty the high side's request can go off before the charge starts, so the release waits for sw alone and every pulse comes out the same width, whatever the pwm width. On the schematic this happened at slow_hot and 10% to 12% duty, with pulses of about 2.4 ns. On the extracted core the averaged output is flat from 10% to 12% at typical, slow_cold and fast_hot and from 10% to 15% at slow_hot (see "Averaged output against duty"), and at slow_hot the pulse is about 2.7 ns against the 2 ns pwm pulse at 10%. The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path. In a trial on the schematic of an earlier state, a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
+- A lone 1 ns pwm pulse is held to 1.35 ns at sw at fast_cold, 1.71 ns at typical, 1.74 ns at fast_hot, 1.78 ns at slow_cold and 2.27 ns at slow_hot (pulse bench on the extracted core, the signoff run above).
 - The sw sense divider is reset only while cleared. After a bench's operating point it can start at 0 V with sw high, and the first pulse is then released by the overflow detector.

@@ -11,11 +11,11 @@ make linearity
 ```
 
 This runs benches/linearity.sp through `signoff sim` at 10, 11, 12, 13, 15, 20, 30, 50, 70, 80 and 90% duty at typical, slow_cold, slow_hot, fast_cold and fast_hot.
-Two corners run at a time, one ngspice each, and each corner keeps its runs in build/linearity/CORNER and the output of `signoff sim` in build/linearity/CORNER.log.
+Four corners run at a time, two ngspice runs each, and each corner keeps its runs in build/linearity/CORNER and the output of `signoff sim` in build/linearity/CORNER.log.
 The deck runs the duty bench's start (benches/duty.inc) on to forty clocks and prints the average of sw over each of the last four.
 benches/linearity.tcl then reads those lines, averages the four clocks, and prints the table and two figures for each corner.
 A run whose four clock averages spread by more than 0.05% of vin is refused as not steady, and a missing or unreadable run stops the report with an error.
-The whole sweep takes about 16 minutes.
+On the extracted core the whole sweep took 70 minutes on 8 cores: the first four corners 38 to 41 minutes with eight runs at once, then fast_hot 30 minutes with two runs, beside a `signoff run` of the macro.
 
 | Figure | Definition |
 |---|---|
@@ -91,3 +91,42 @@ The correction takes the endpoint figure under 1% at typical and slow_cold, and 
 At slow_hot it misses the 1% limit, with a bow of the opposite sign to the first circuit's.
 There the averaged sw is flat from 10% to 12% duty (7.5 to 7.7% of vin), because the high side's request goes off before the charge starts and the release waits for sw alone, so the sw pulse no longer follows pwm.
 The 10% end then lies high, and 13% lies 2.35% of vin below the endpoint line.
+
+## Results on the extracted core
+
+The figures below come from one run of `make linearity` on the final design, with level_shifter and dead_time simulated from their extracted layouts (capacitance only) and the other blocks from their schematics.
+The averaged sw is given in % of the corner's vin, the mean of the four clock averages of each run.
+
+| Duty | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 10% | 7.052 | 7.576 | 8.020 | 7.653 | 6.906 |
+| 11% | 7.290 | 7.703 | 8.082 | 9.038 | 7.005 |
+| 12% | 8.062 | 7.825 | 8.362 | 10.359 | 7.293 |
+| 13% | 9.773 | 9.980 | 8.344 | 11.536 | 8.331 |
+| 15% | 12.245 | 12.736 | 8.699 | 13.741 | 10.873 |
+| 20% | 17.593 | 18.141 | 14.927 | 18.939 | 16.282 |
+| 30% | 27.783 | 28.318 | 25.462 | 29.069 | 26.531 |
+| 50% | 47.939 | 48.457 | 45.883 | 49.169 | 46.800 |
+| 70% | 68.203 | 68.763 | 66.257 | 69.333 | 66.994 |
+| 80% | 78.327 | 78.927 | 76.107 | 79.408 | 77.047 |
+| 90% | 87.933 | 88.875 | 85.550 | 89.189 | 86.792 |
+
+| Corner | vin | Endpoint | Where | Best fit | Where |
+|---|---|---|---|---|---|
+| typical | 3.3 V | 1.012% (-) | 12% | 0.834% (-) | 12% |
+| slow_cold | 3.0 V | 1.783% (-) | 12% | 1.388% (-) | 12% |
+| slow_hot | 3.0 V | not steady; about 4.2% (-) | 15% | not computed | |
+| fast_cold | 3.6 V | 1.094% (+) | 20% | 0.734% (-) | 10% |
+| fast_hot | 3.6 V | 1.610% (-) | 12% | 0.940% (+) | 10% |
+
+The figures of typical, slow_cold, fast_cold and fast_hot are benches/linearity.tcl's.
+At slow_hot benches/linearity.tcl refused the run at 10% duty, whose four clock averages spread by 0.371% of vin (0.213% at 13%, 0.094% at 12% and 0.086% at 11%), so `make linearity` stopped with an error there.
+The output does not settle at these duties: a run of the 10% deck on to 80 clocks showed the clock averages ringing at about 3.9 MHz, the resonance of the coil and the 100 nF output, with no decay ("dead_time: the output filter rings at low duty on the extracted core").
+The slow_hot column gives the mean of the four clocks, and the endpoint figure of about 4.2% at 15% was worked out by hand from those means; it is not a figure of the sweep.
+
+Every corner misses the 1% limit on the extracted core, against 0.33 to 0.51% at four corners on the schematic.
+The transfer is flat at the low duties: from 10% to 12% at typical, slow_cold and fast_hot, and from 10% to 15% at slow_hot, the averaged sw rises by only 0.13 to 0.51% of vin for each 1% of duty, against about 1% above 20%.
+There the high side's request goes off before sw rises, so the correction's hold is released by sw passing its trip, and the sw pulse is set by the release chain and buffer_hs's turn-off rather than by pwm (see "Pulse-width correction in dead_time", Hazards).
+The drawn wiring lengthens that chain, so the flat range, which on the schematic was 10% to 12% at slow_hot alone, now reaches every corner but fast_cold.
+From 20% to 90% duty alone, the line through those two points is missed by 0.16 to 0.44% of vin at four corners and 0.89% at slow_hot (worked out from the table), so most of the bow is the flat low end.
+signoff/pending keeps the nonlinearity row with these figures.

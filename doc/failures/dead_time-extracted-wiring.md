@@ -22,3 +22,7 @@ Probed duty runs on the extracted core found more causes.
 - With MO9h beside the high side's keeper, MPlx2 at 18 um and MO3 and MO7 at 48 and 56 um for the core's turn-off rows, LAG_N is 0.8 um to centre the duty error again.
 
 Four attempts are recorded in "Duty error on the extracted core, attempt 1" to "attempt 4". The macro benches in signoff/samdriv.toml now simulate the extracted dead_time and level_shifter.
+
+## Result
+
+One run of `signoff run signoff/samdriv.toml` on the final design, with both cells extracted, gave, without mismatch, duty errors of -0.64% to +1.92% at fourteen of the fifteen corner and duty points, delays of 1.75 to 4.24 ns and dead times of 0.30 to 0.81 ns (rising) and 0.41 to 1.05 ns (falling); the table is in "Pulse-width correction in dead_time", section Results. Two misses are left, both at 10% duty and both in signoff/pending with their attempts: the duty error of +3.57% at slow_hot, and four crossings of vin/2 in a period at slow_cold and slow_hot.
