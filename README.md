@@ -44,7 +44,7 @@ The leaf blocks are xschem schematics in xschem/. dead_time, buffer_hs and buffe
 The figures below come from one run of `signoff run signoff/samdriv.toml` over the five corners of the locked limits (typical, slow_cold, slow_hot, fast_cold, fast_hot), at 10%, 50% and 90% duty where a row asks for it; `make test` runs the same.
 The level shifter and the dead-time generator are simulated from their extracted layouts (capacitance only), and the bias, the buffers, the switches and the sequencer from their schematics, so every figure here is of the extracted core.
 The worst value over the corners, duties and samples is given with the place where it occurred.
-That run ended SIGNOFF FAIL, because the two steady rows at slow_hot and 10% were not yet in signoff/pending; they are now, and every other miss below was already there.
+The same figures, to the last digit, came out of `.ci/run` on a clean clone, where `signoff run signoff/samdriv.toml` ended SIGNOFF OPEN: every miss below is in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ The planted fault of the macro (the bias start-up left ungated) fails power_down
 
 At slow_hot and 10% duty the extracted core does not settle: the coil and the 100 nF output ring at their resonance (about 3.9 MHz, 0.6% of vin from peak to peak in the clock averages of sw, with no decay over 80 clocks), so the steady rows, the duty error and the crossings all miss there. At low duty the high side's request goes off before sw rises, so the correction's hold is released by sw and not by pwm, the averaged sw then rises with the coil current, and the wiring of the drawn core lengthens that release (doc/failures/dead_time-low-duty-output-ringing.md). On the schematic with the same sizes, slow_hot and 10% gives -1.04% and two crossings.
 
-The averaged output is recorded against duty in "Averaged output against duty" (doc/linearity.md, `make linearity`). On the schematic its endpoint nonlinearity is 0.33 to 0.51% of vin at four corners and 2.35% at slow_hot. On the extracted core it is 1.01% at typical, 1.78% at slow_cold, 1.09% at fast_cold and 1.61% at fast_hot, and about 4.2% at slow_hot by hand from runs that are not steady, because the transfer is flat at the lowest duties. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed it.
+The averaged output is recorded against duty in "Averaged output against duty" (doc/linearity.md, `make linearity`). On the schematic of the design before its resizing for the drawn core, its endpoint nonlinearity was 0.33 to 0.51% of vin at four corners and 2.35% at slow_hot. On the extracted core it is 1.01% at typical, 1.78% at slow_cold, 1.09% at fast_cold and 1.61% at fast_hot, and about 4.2% at slow_hot by hand from runs that are not steady, because the transfer is flat at the lowest duties. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed it.
 
 The drawn core (`signoff run signoff/core.toml`) ends SIGNOFF PASS: DRC and LVS pass for both cells, its extraction runs, the level shifter's four delay rows and the dead-time generator's four turn-off and two turn-on rows are met at every corner on the extracted netlists, and the planted fault (a MIM of dead_time left open) is caught by LVS (see "Drawn core").
 
@@ -90,9 +90,9 @@ The on-resistance of the switch arrays at typical (vgs 3.3 V, 25 C) is 0.69 ohm 
 
 ### Run time
 
-The signoff run of the macro above took 48 minutes of spec simulations with five runs at once on 8 cores, sharing the machine with `make linearity` for its first half, and `signoff run signoff/core.toml` took 4.6 minutes of spec simulations with three runs at once. Median run times there, with five to eight runs sharing the machine: a duty run (13 clocks) 110 s, a steady run (40 clocks) 330 s, a wake run 340 s, a disable run 340 s, a pulse run 82 s, a powerup run 21 s and a powerdown run 14 s.
+The whole of `.ci/run` (build, tests, both sign-off runs) took 32 minutes 28 seconds on 8 cores, on a clean clone with an empty HOME, against an aim of 30 minutes. Within it, the spec simulations of `signoff run signoff/samdriv.toml` took 29.8 minutes with eight runs at once, and those of `signoff run signoff/core.toml` 2.2 minutes; the build and the project's tests take under a minute.
 
-The whole of `.ci/run` (build, tests, both sign-off runs) was last timed on the design before both cells were simulated extracted, at 11 minutes 51 seconds.
+Median run times in a separate run of `signoff run signoff/samdriv.toml`, with five to eight runs sharing the machine: a duty run (13 clocks) 110 s, a steady run (40 clocks) 330 s, a wake run 340 s, a disable run 340 s, a pulse run 82 s, a powerup run 21 s and a powerdown run 14 s. The 65 duty runs (15 corner and duty points and 50 mismatch samples) take about half of the macro's simulation time.
 
 ## Getting started
 

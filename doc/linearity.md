@@ -124,7 +124,7 @@ At slow_hot benches/linearity.tcl refused the run at 10% duty, whose four clock 
 The output does not settle at these duties: a run of the 10% deck on to 80 clocks showed the clock averages ringing at about 3.9 MHz, the resonance of the coil and the 100 nF output, with no decay ("dead_time: the output filter rings at low duty on the extracted core").
 The slow_hot column gives the mean of the four clocks, and the endpoint figure of about 4.2% at 15% was worked out by hand from those means; it is not a figure of the sweep.
 
-Every corner misses the 1% limit on the extracted core, against 0.33 to 0.51% at four corners on the schematic.
+Every corner misses the 1% limit on the extracted core, against 0.33 to 0.51% at four corners on the schematic of the design before its resizing for the drawn core.
 The transfer is flat at the low duties: from 10% to 12% at typical, slow_cold and fast_hot, and from 10% to 15% at slow_hot, the averaged sw rises by only 0.13 to 0.51% of vin for each 1% of duty, against about 1% above 20%.
 There the high side's request goes off before sw rises, so the correction's hold is released by sw passing its trip, and the sw pulse is set by the release chain and buffer_hs's turn-off rather than by pwm (see "Pulse-width correction in dead_time", Hazards).
 The drawn wiring lengthens that chain, so the flat range, which on the schematic was 10% to 12% at slow_hot alone, now reaches every corner but fast_cold.
