@@ -226,8 +226,8 @@ currents probed in a copy of the design.
      - serious
      - The start of the duty bench is corrected at its cause, at every duty.
      - steady rows at 10%, 20%, 50% and 90%, typical and slow_hot; on the
-       extracted core they miss at slow_hot and 10% alone, where sw itself
-       does not settle (pending)
+       extracted core they are met since dead_time senses gh, which stopped
+       the output filter ringing at slow_hot and 10%
    * - C4
      - fast_hot at 90% with mismatch: the rising dead time is 0.223 ns
        against the 0.2 ns minimum.

@@ -696,7 +696,7 @@ dict for {name device} $devices {
 }
 
 # Tracks each net takes: (row, direction) pairs, and the sides it reaches
-set ports {hs_p hs_n ls_p ls_n vbp vbn hs_on ls_on sw gl vdrv vss}
+set ports {hs_p hs_n ls_p ls_n vbp vbn hs_on ls_on sw gl gh vdrv vss}
 set tracks [dict create]
 set reach [dict create]
 proc uses {row side units well} {

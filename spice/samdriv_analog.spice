@@ -19,13 +19,14 @@ cw_vbp vbp vss 20f
 cw_vbn vbn vss 20f
 
 * dead time
-xdead hs_p hs_n ls_p ls_n vbp vbn hs_on ls_on sw gl vdrv vss dead_time
+xdead hs_p hs_n ls_p ls_n vbp vbn hs_on ls_on sw gl gh vdrv vss dead_time
 cw_hs_on hs_on vss 15f
 cw_ls_on ls_on vss 15f
 
 * sense lines from the switch arrays back to dead_time, about 300 um each
 cw_sw_sense sw vss 30f
 cw_gl_sense gl vss 30f
+cw_gh_sense gh vss 30f
 
 * gate buffers
 xbufh hs_on gh vdrv vss buffer_hs

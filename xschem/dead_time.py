@@ -260,6 +260,10 @@ def timer(sh, y):
     x = d.inverter(x, y, "gls", "gl", "t_glb", 4, 8, "4 um lifts t_glb in under 0.1 ns once gl is low",
                    "8 um against MPgls: trip near 0.9 V, where the low side stops conducting")
 
+    # gh sense: the high side conducts once gh is well below vin
+    x = d.inverter(x, y, "ghs", "gh", "t_ghon", 6, 2, "6 um against MNghs: trip near vdrv/2, where the high side "
+                   "conducts", "2 um")
+
     # Sense sw through a MIM divider of about 0.7, reset to zero while
     # cleared, so that a plain inverter trips near 0.65 vin and no device
     # sits at its trip with both channels off.
@@ -367,14 +371,17 @@ def timer(sh, y):
 
     # release latch, set once the discharge has brought C_T below the trip
     # (placed after the discharge gates, which it reads)
-    up = ("s", [("p", "MPrlso", "t_ovf", 16, 0.5, "16 um, in series with the other three"),
+    up = ("s", [("p", "MPrlso", "t_ovf", 16, 0.5, "16 um, in series with the other four"),
                 ("p", [("p", "MPrlsa", "t_cmp", 8, 0.5, "8 um, as MPrlsc"),
                        ("p", "MPrlsb", "h_reqb", 12, 0.5, "12 um: t_relset rises as the request comes on"),
+                       ("p", "MPrlsd", "t_ghon", 8, 0.5, "8 um, as MPrlsc"),
                        ("p", "MPrlsc", "t_swdone", 8, 0.5, "8 um: t_relset must be back up before a short clear "
                         "ends at 90%, or the release latch misses its reset")])])
     down = ("p", [("s", [("n", "MNrlsa", "t_cmp", 20, 0.5, "20 um, next to the output: the release edge"),
                          ("n", "MNrlsb", "h_reqb", 20, 0.5, "20 um: no release before the request goes off"),
-                         ("n", "MNrlsc", "t_swdone", 20, 0.5, "20 um: no release before sw is high")]),
+                         ("n", "MNrlsc", "t_swdone", 20, 0.5, "20 um: no release before sw is high"),
+                         ("n", "MNrlsd", "t_ghon", 20, 0.5, "20 um: no release before the high side conducts, "
+                          "so that a swing of sw before gh falls does not end the pulse")]),
                   ("n", "MNrlso", "t_ovf", 1, 0.5, "releases on overflow")])
     x = d.gate(x, y, up, down, "t_relset")
     up, down = nand("rlq", "t_relset", "t_relb", 4, 12, "release latch, 4 um",
@@ -429,7 +436,7 @@ def timer(sh, y):
 def main():
     sh = Sheet()
     pins = [("ipin", "hs_p"), ("ipin", "hs_n"), ("ipin", "ls_p"), ("ipin", "ls_n"), ("ipin", "vbp"),
-            ("ipin", "vbn"), ("ipin", "sw"), ("ipin", "gl"), ("opin", "hs_on"), ("opin", "ls_on"),
+            ("ipin", "vbn"), ("ipin", "sw"), ("ipin", "gl"), ("ipin", "gh"), ("opin", "hs_on"), ("opin", "ls_on"),
             ("iopin", "vdrv"), ("iopin", "vss")]
     sh.pins(-600, pins)
     sh.text(-600, -300, "dead_time: typed out by xschem/dead_time.py, which carries the reasons;"

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 200 {}
-T {@symname} -60 205 0 0 0.3 0.3 {}
+B 4 -80 -20 80 220 {}
+T {@symname} -60 225 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=hs_p dir=in}
 L 4 -100 0 -80 0 {}
@@ -40,9 +40,12 @@ T {sw} -75 114 0 0 0.2 0.2 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=gl dir=in}
 L 4 -100 140 -80 140 {}
 T {gl} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=vdrv dir=inout}
+B 5 -102.5 157.5 -97.5 162.5 {name=gh dir=in}
 L 4 -100 160 -80 160 {}
-T {vdrv} -75 154 0 0 0.2 0.2 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=vss dir=inout}
+T {gh} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=vdrv dir=inout}
 L 4 -100 180 -80 180 {}
-T {vss} -75 174 0 0 0.2 0.2 {}
+T {vdrv} -75 174 0 0 0.2 0.2 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=vss dir=inout}
+L 4 -100 200 -80 200 {}
+T {vss} -75 194 0 0 0.2 0.2 {}

@@ -36,15 +36,19 @@ Vboff boff 0 PWL(0 0 {TBOFF} 0 {TBOFF+0.5n} 1)
 Sbp vbp vdrv boff 0 swoff
 Sbn vbn 0 boff 0 swoff
 .model swoff sw vt=0.5 vh=0.1 ron=1k roff=1e12
-* gl and sw stand in for the buffers and the power stage: gl follows ls_on,
-* sw follows hs_on, each through an R C of about 0.5 ns
+* gl, sw and gh stand in for the buffers and the power stage: gl follows
+* ls_on, sw and gh follow hs_on (gh inverted), each through an R C of about
+* 0.5 ns
 bgl gl_drive 0 v={VDRV}*(v(ls_on) > {VDRV}/2)
 rgl gl_drive gl 5k
 cgl gl 0 100f
 bsw sw_drive 0 v={VDRV}*(v(hs_on) > {VDRV}/2)
 rsw sw_drive sw 5k
 csw sw 0 100f
-xdt hs_p hs_n ls_p ls_n vbp vbn hs_on ls_on sw gl vdrv_dt 0 dead_time
+bgh gh_drive 0 v={VDRV}*(v(hs_on) < {VDRV}/2)
+rgh gh_drive gh 5k
+cgh gh 0 100f
+xdt hs_p hs_n ls_p ls_n vbp vbn hs_on ls_on sw gl gh vdrv_dt 0 dead_time
 Chon hs_on 0 50f
 Clon ls_on 0 50f
 * dead_time supply current only (bias diodes excluded)

@@ -17,7 +17,7 @@ A SystemVerilog sequencer holds both switches off for six clocks after enable wh
    ▲    │   channels)   │ ls_p │ (delay,   │ ls_on ┌───────────┐ gl ┌────┴─────┐
    │    └───────────────┘ ls_n │ interlock,├──────►│ buffer_ls ├───►│ switch_ls├── sw ──► coil
    │                      ────►│           │       └───────────┘    └────┬─────┘
-┌──┴────────┐                  │correction)│◄── sw, gl (sensed)          │
+┌──┴────────┐                  │correction)│◄── sw, gl, gh (sensed)      │
 │           │                  └─────▲─────┘                             │
 │ sequencer │◄── clk                 │ vbp                             pgnd
 └──▲────────┘               ┌────────┴───┐
@@ -48,37 +48,37 @@ The same figures, to the last digit, came out of `.ci/run` on a clean clone, whe
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Duty error, typical | at most 3% | 0.74% | typical, 90% | met |
-| Duty error, every corner | at most 3% | 3.57% | slow_hot, 10% | missed, pending |
-| Duty error, 10 mismatch samples | at most 3% | 0.99% | typical, 50% | met |
-| Delay, rising edge | at most 5 ns (stretch 3 ns) | 4.07 ns | slow_hot, 10% | met, stretch missed |
-| Delay, falling edge | at most 5 ns (stretch 3 ns) | 4.24 ns | slow_hot, 10% | met, stretch missed |
-| Dead time, rising | 0.2 to 1.5 ns | 0.303 to 0.808 ns | fast_hot, 90% (least) | met |
-| Dead time, falling | 0.2 to 1.5 ns | 0.407 to 1.052 ns | fast_hot, 10% (least) | met |
-| Dead time, 10 mismatch samples | 0.2 to 1.5 ns | 0.551 rising, 0.749 falling | typical, 50% | met |
+| Duty error, typical | at most 3% | 0.60% | typical, 90% | met |
+| Duty error, every corner | at most 3% | 3.71% | slow_hot, 10% | missed, pending |
+| Duty error, 10 mismatch samples | at most 3% | 0.85% | typical, 50% | met |
+| Delay, rising edge | at most 5 ns (stretch 3 ns) | 3.48 ns | slow_hot, 90% | met, stretch missed |
+| Delay, falling edge | at most 5 ns (stretch 3 ns) | 4.13 ns | slow_hot, 10% | met, stretch missed |
+| Dead time, rising | 0.2 to 1.5 ns | 0.300 to 0.803 ns | fast_hot, 90% (least) | met |
+| Dead time, falling | 0.2 to 1.5 ns | 0.406 to 1.059 ns | fast_hot, 10% (least) | met |
+| Dead time, 10 mismatch samples | 0.2 to 1.5 ns | 0.556 rising, 0.750 falling | typical, 50% | met |
 | Dead time rising, 10 mismatch samples, fast corners | 0.2 to 1.5 ns | 0.299 ns | fast_hot, 90% | met |
-| Gate-drive current, 50% duty | at most 14 mA | 6.31 mA | typical | met |
+| Gate-drive current, 50% duty | at most 14 mA | 6.35 mA | typical | met |
 | Power-down current, 105 C | at most 20 uA | 0.96 uA | fast_hot | met |
 | Wake-up, en to first sw edge | at most 200 ns | 153 ns | slow_hot | met |
 | Bias start-up | at most 120 ns | 38.8 ns | slow_cold | met |
-| Lone 1 ns pulse at sw (stretch) | at least 0.5 ns | 1.35 ns | fast_cold | met |
+| Lone 1 ns pulse at sw (stretch) | at least 0.5 ns | 1.37 ns | fast_cold | met |
 | Coil peak, duty bench | under 1 A | 0.71 A | fast_cold, 50% | met |
-| Coil peak, wake bench | under 1 A | 0.46 A | fast_cold | met |
-| sw crossings of 50% per period | exactly 2 | 4 | slow_cold and slow_hot, 10% | missed, pending |
-| Duty bench start, valley change to clock 39 | at most 5 mA | 8.45 mA | slow_hot, 10% | missed, pending |
-| Duty bench start, duty change to clock 39 | at most 0.2% | 0.675% | slow_hot, 10% | missed, pending |
-| Power-up, gh from vin and gl, vdd absent | at most 0.5 V | 82 uV and 16 uV | slow_hot, fast_hot | met |
-| Power-up, coil current | at most 10 mA | 1.78 mA | fast_cold | met |
-| Power-up, rails and side latches from off | at most 0.5 V | 7.2 uV | fast_hot | met |
-| Disable inside the hold, en to high side off | at most 5 ns | 3.65 ns | slow_hot | met |
+| Coil peak, wake bench | under 1 A | 0.45 A | fast_cold | met |
+| sw crossings of 50% per period | exactly 2 | 4 | slow_cold, 10% | missed, pending |
+| Duty bench start, valley change to clock 39 | at most 5 mA | 1.27 mA | slow_hot, 90% | met |
+| Duty bench start, duty change to clock 39 | at most 0.2% | 0.031% | slow_hot, 90% | met |
+| Power-up, gh from vin and gl, vdd absent | at most 0.5 V | 83 uV and 16 uV | slow_hot, fast_hot | met |
+| Power-up, coil current | at most 10 mA | 1.74 mA | fast_cold | met |
+| Power-up, rails and side latches from off | at most 0.5 V | 7.9 uV | fast_hot | met |
+| Disable inside the hold, en to high side off | at most 5 ns | 3.66 ns | slow_hot | met |
 | Disable inside the hold, coil peak | under 1 A | 0.61 A | fast_hot | met |
 | Nonlinearity, model agreement, sequencer rows | | | | not built, pending |
 
 The planted fault of the macro (the bias start-up left ungated) fails power_down, so the faults check passes.
 
-At slow_hot and 10% duty the extracted core does not settle: the coil and the 100 nF output ring at their resonance (about 3.9 MHz, 0.6% of vin from peak to peak in the clock averages of sw, with no decay over 80 clocks), so the steady rows, the duty error and the crossings all miss there. At low duty the high side's request goes off before sw rises, so the correction's hold is released by sw and not by pwm, the averaged sw then rises with the coil current, and the wiring of the drawn core lengthens that release (doc/failures/dead_time-low-duty-output-ringing.md). On the schematic with the same sizes, slow_hot and 10% gives -1.04% and two crossings.
+At slow_hot and 10% duty the high side's request goes off before the high side conducts, so the correction's hold waits for gh, and the sw pulse is set by the high side's turn-on and the release chain rather than by pwm; the duty error there is +3.71%. Before dead_time sensed gh, the release followed a swing of sw from the coil's reversal that passes the sw trip before the high side turns on, the averaged sw then rose with the coil current, and the coil and the 100 nF output rang at their resonance without decay (doc/failures/dead_time-low-duty-output-ringing.md). On the schematic before the gh sense, slow_hot and 10% gave -1.04% and two crossings.
 
-The averaged output is recorded against duty in "Averaged output against duty" (doc/linearity.md, `make linearity`). On the schematic of the design before its resizing for the drawn core, its endpoint nonlinearity was 0.33 to 0.51% of vin at four corners and 2.35% at slow_hot. On the extracted core it is 1.01% at typical, 1.78% at slow_cold, 1.09% at fast_cold and 1.61% at fast_hot, and about 4.2% at slow_hot by hand from runs that are not steady, because the transfer is flat at the lowest duties. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed it.
+The averaged output is recorded against duty in "Averaged output against duty" (doc/linearity.md, `make linearity`). On the schematic of the design before its resizing for the drawn core, its endpoint nonlinearity was 0.33 to 0.51% of vin at four corners and 2.35% at slow_hot. On the extracted core, in the sweep just before dead_time sensed gh, it was 1.01% at typical, 1.78% at slow_cold, 1.09% at fast_cold and 1.61% at fast_hot, and slow_hot was not steady; on the final design slow_hot is steady and gives 4.09%, because the transfer is flat from 10% to 13% duty there. The other four corners were not swept again. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed it.
 
 The drawn core (`signoff run signoff/core.toml`) ends SIGNOFF PASS: DRC and LVS pass for both cells, its extraction runs, the level shifter's four delay rows and the dead-time generator's four turn-off and two turn-on rows are met at every corner on the extracted netlists, and the planted fault (a MIM of dead_time left open) is caught by LVS (see "Drawn core").
 
@@ -141,10 +141,10 @@ The level shifter and the dead-time generator are drawn by one Magic Tcl script,
 
 | Cell | Size | Area | Devices (LVS) | Wiring (extracted) |
 |---|---|---|---|---|
-| level_shifter | 98.8 x 144.3 um | 14,252 um2 | 52 | 676 fF |
-| dead_time | 203.1 x 315.6 um | 64,090 um2 | 191 | 2.91 pF |
+| level_shifter | 98.8 x 144.3 um | 14,252 um2 | 44 | 676 fF |
+| dead_time | 203.1 x 336.2 um | 68,275 um2 | 191 | 3.02 pF |
 
-Sizes come from the GDS that `make layout` writes, device counts from netgen's report and the wiring from the sum of the extracted capacitors, both in the typical run of `make linearity`.
+Sizes come from the GDS that `make layout` writes; the device counts (after LVS merges parallel devices and drops dummies) and the wiring come from `signoff run signoff/core.toml`.
 
 ![Drawn core](doc/core.png)
 

@@ -11,7 +11,7 @@ The picture is drawn from the two GDS files by layout/plot.py. You can redraw it
 | Cell | Size | Area | Devices | Wiring (extracted) |
 |---|---|---|---|---|
 | level_shifter | 98.8 x 144.3 um | 14,252 um2 | 44 | 676 fF |
-| dead_time | 203.1 x 315.6 um | 64,090 um2 | 187 | 2,909 fF |
+| dead_time | 203.1 x 336.2 um | 68,275 um2 | 191 | 3,024 fF |
 
 The level shifter is described in the Layout section of "Level shifter". dead_time has the ports of its schematic, each labelled on its metal3 spine in the top cell. The inner nets that the dead-time bench probes (h_reqb, t_holdb, l_reqb, l_reqbd) are labelled the same way, so the extracted netlist keeps their names even where LVS fails. They are no ports.
 
@@ -19,7 +19,7 @@ The level shifter is described in the Layout section of "Level shifter". dead_ti
 |---|---|---|
 | hs_p, hs_n, ls_p, ls_n | input | the level shifter's rails |
 | vbp, vbn | input | bias from the bias cell |
-| sw, gl | input | switching node and low-side gate, sensed by the correction |
+| sw, gl, gh | input | switching node and the two switch gates, sensed by the correction |
 | hs_on, ls_on | output | inputs of buffer_hs and buffer_ls |
 | vdrv | supply | 3.0 to 3.6 V |
 | vss | ground | the one ground and the substrate |
@@ -59,7 +59,7 @@ Run: `signoff run signoff/core.toml` on the final layout, capacitance only. Its 
 | Check | level_shifter | dead_time |
 |---|---|---|
 | DRC, KLayout and Magic | no violation | no violation |
-| LVS | 44 devices and 9 ports match | 187 devices and 12 ports match |
+| LVS | 44 devices and 9 ports match | 191 devices and 13 ports match |
 | planted fault (Ch top plate open) | | caught by LVS (h_rc split in two) |
 
 The dead-time bench (benches/dead_time.sp) is the macro's own duty bench at 50% duty, so that dead_time is driven by the level shifter and the bias cell, loaded by both buffers, and sees gl and sw from the real power stage and coil. Every edge is taken between vdrv/2 points. The turn-off rows judge the turn-off path alone, because the hold of the pulse-width correction and the low side's lag are part of the correction's timer offset, which the duty-error budget carries. The bench also prints the whole turn-off edges, the hold and the lag, and no row judges them.
@@ -81,13 +81,13 @@ The figures below come from that run of `signoff run signoff/core.toml`, on the 
 
 | Corner | path_hs | path_ls | on_hs | on_ls | off_hs | off_ls | hold | lag |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.130 | 0.148 | 0.701 | 0.750 | 1.465 | 1.209 | 0.881 | 0.895 |
-| slow_cold | 0.137 | 0.162 | 0.806 | 0.832 | 1.724 | 1.331 | 1.084 | 0.970 |
-| slow_hot | 0.187 | 0.217 | 0.926 | 0.997 | 1.839 | 1.692 | 1.018 | 1.234 |
-| fast_cold | 0.097 | 0.108 | 0.534 | 0.562 | 1.209 | 0.916 | 0.786 | 0.692 |
-| fast_hot | 0.133 | 0.145 | 0.622 | 0.680 | 1.164 | 1.174 | 0.605 | 0.880 |
+| typical | 0.130 | 0.149 | 0.701 | 0.753 | 1.443 | 1.210 | 0.859 | 0.895 |
+| slow_cold | 0.137 | 0.163 | 0.806 | 0.837 | 1.699 | 1.332 | 1.058 | 0.970 |
+| slow_hot | 0.188 | 0.219 | 0.925 | 1.004 | 1.741 | 1.693 | 0.921 | 1.234 |
+| fast_cold | 0.096 | 0.109 | 0.534 | 0.566 | 1.174 | 0.917 | 0.750 | 0.691 |
+| fast_hot | 0.132 | 0.146 | 0.621 | 0.682 | 1.123 | 1.175 | 0.566 | 0.879 |
 
-Both turn-off paths meet 0.15 ns at typical and 0.3 ns at every corner, and both turn-on edges lie inside their windows at every corner. The margin is smallest on the low side's path at typical, 0.148 ns against 0.15 ns. The low side's path is still 0.01 to 0.03 ns slower than the high side's.
+Both turn-off paths meet 0.15 ns at typical and 0.3 ns at every corner, and both turn-on edges lie inside their windows at every corner. The margin is smallest on the low side's path at typical, 0.149 ns against 0.15 ns. The low side's path is still 0.01 to 0.03 ns slower than the high side's.
 
 The level shifter's delays in the same run are 0.324 ns (rising) and 0.316 ns (falling) at typical, against 0.35 ns, and at most 0.467 ns (rising, slow_hot) over the corners, against 0.9 ns.
 
@@ -118,4 +118,4 @@ An earlier state still, before the hold was closed at the end of the clear, left
 ## Known problems
 
 - The layout fault is aimed at LVS. Ch is about 20 fF behind about 1 kohm, so leaving its top plate open shortens on_hs by about 20 ps, well inside the window at every corner.
-- The wiring of the drawn core lengthens the release of the correction's hold, so at low duty the sw pulse is set by the release and not by pwm. This is behind the three misses of the macro on the extracted core: the duty error at slow_hot and 10%, the four crossings at slow_cold and slow_hot and 10%, and the nonlinearity (see signoff/pending).
+- The wiring of the drawn core lengthens the release of the correction's hold, so at low duty the sw pulse is set by the release and not by pwm. This is behind the misses of the macro on the extracted core: the duty error at slow_hot and 10% and the nonlinearity (see signoff/pending). The four crossings at slow_cold and 10% come from the weak reversal there (see the attempts on sw_crossings).

@@ -13,13 +13,13 @@ Each period has four phases.
 | restore | the hold is released, or both channels are off | ls_on falls | shorted to the comparator's output, so it settles at the comparator's trip, then lifted about 80 mV as the switch opens |
 | charge | gl falls through about 0.9 V (t_glb) | sw rises through about 0.65 vin (t_swb falls) | charged by I_C, three units |
 | discharge | the high-side request goes off (h_reqb rises) | the release | discharged by I_D, seven units, while any charge still runs |
-| release | C_T is back at the trip and sw is high | the next clear | held by the release latch |
+| release | C_T is back at the trip, sw is high and the high side conducts | the next clear | held by the release latch |
 
 The hold closes at the end of the clear, as ls_on falls, and t_holdb is low 0.06 to 0.13 ns before hs_on passes vdrv/2 (probed duty runs at fast_hot and slow_hot at 10% and fast_cold at 50%, before MO9h was added).
 While it is closed, the pull-downs of hs_on are cut and the finished delay turns hs_on on through MO8h even if the request has already gone, so a request that ends before or while hs_on rises still gives a held pulse, not a runt.
 It is released by t_relset when the comparator sees C_T back at its trip, but not before sw is high, and a latch (t_rel, t_relb) keeps it released until ls_on next rises.
 t_relset must be back up before the clear ends, or the latch misses its reset. At 90% duty the clear lasts only about 1.1 ns at slow_hot.
-The release therefore comes at the later of two times: the request going off plus k times the charge time, and sw passing its trip.
+The release therefore comes at the later of three times: the request going off plus k times the charge time, sw passing its trip, and gh falling through vdrv/2, so that the high side conducts. The last keeps a swing of sw from the coil's reversal, which at low duty can pass the sw trip before the high side turns on, from ending the pulse (see "dead_time: the output filter rings at low duty on the extracted core").
 Each sw pulse is stretched by that amount plus a fixed part (the 80 mV step, the comparator and the hold gates).
 Two lag inverters in the low side's turn-off path offset the fixed part, so the duty error stays centred.
 
@@ -33,6 +33,7 @@ The same device keeps hs_on low while vdrv ramps with both channels off, before 
 |---|---|---|
 | both-off detect | NAND of hs_n and ls_n (t_live, t_idle) | both complement rails are high only with both requests off |
 | gl sense | inverter, 4 um P against 8 um N | trip near 0.9 V, where the low side stops conducting |
+| gh sense | inverter, 6 um P against 2 um N (t_ghon) | high once gh is below about vdrv/2, where the high side conducts |
 | sw sense | MIM divider of about 0.7 (CSW from sw, CSG to vss) into a plain inverter | reset to 0 V while cleared, so nothing sits at its trip with both channels off |
 | done latch | NAND latch, set by sw high with gl low, reset by the clear | keeps the charge ended once sw falls again |
 | local mirrors | one W4 L2 device at vbn (MBN, two units of the bias's diode) into a W4 L2 diode (MPD), copied (MBP) into a W2 L2 diode (MND) | the bias sees one device only |
@@ -44,7 +45,7 @@ The same device keeps hs_on low while vdrv ramps with both channels off, before 
 | overflow | inverter with a trip near 0.7 vdrv on C_T | releases the hold if sw never reaches its trip with the high side on |
 | clear | NOR of ls_on and t_idle (t_clearb), 24 um pull-ups with the ls_on device next to the output, 12 um pull-down from ls_on | t_clearb rises 0.15 to 0.28 ns after ls_on falls and closes the hold |
 | hold | NAND of t_clearb, t_relb and t_relset into MO7h | MO7h cuts the pull-downs of hs_on at their source, MO8h (8 um, beside MO1h) turns hs_on on without the request, MK1h and MK2h keep it high, MK3h keeps a low hs_on low, MO9h (gate t_idle) pulls hs_on low past the cut with both channels off |
-| release | t_relset, a NAND of t_cmp, h_reqb and t_swdone with an overflow pull-down | MPrlso and MPrlsc are 6 um, so that t_relset rises within a 90% clear |
+| release | t_relset, a NAND of t_cmp, h_reqb, t_swdone and t_ghon with an overflow pull-down | MPrlsc and MPrlsd are 8 um, so that t_relset rises within a 90% clear |
 
 Every unit, diode and sense device is its own instance, with its own mismatch draw.
 The low side's output stack has MO7l with its gate at vdrv, so both turn-off stacks are alike.
@@ -62,39 +63,39 @@ The low side's output stack has MO7l with its gate at vdrv, so both turn-off sta
 
 ## Results
 
-Duty bench on the extracted core, from one run of `signoff run signoff/samdriv.toml` (level_shifter and dead_time from their extracted layouts, capacitance only, the other blocks from their schematics; no mismatch). Delays and dead times are in ns, the valley in mA, the coil peak in A.
+Duty bench on the extracted core with the gh sense, from one run of `signoff run signoff/samdriv.toml` (level_shifter and dead_time from their extracted layouts, capacitance only, the other blocks from their schematics; no mismatch). Delays and dead times are in ns, the valley in mA, the coil peak in A.
 
 | Corner | Duty | Duty error | Delay rise | Delay fall | Dead time rise | Dead time fall | Crossings | Valley | Peak |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 10% | +0.20% | 2.62 | 2.66 | 0.63 | 0.42 | 2 | -47 | 0.32 |
-| typical | 50% | +0.65% | 2.28 | 2.41 | 0.56 | 0.75 | 2 | -404 | 0.65 |
-| typical | 90% | +0.74% | 2.38 | 2.53 | 0.35 | 0.77 | 2 | -119 | 0.26 |
-| slow_cold | 10% | +0.86% | 3.36 | 3.11 | 0.72 | 0.42 | 4 | -42 | 0.32 |
-| slow_cold | 50% | +1.30% | 2.56 | 2.82 | 0.67 | 0.85 | 2 | -364 | 0.61 |
-| slow_cold | 90% | +1.92% | 2.58 | 2.97 | 0.44 | 0.86 | 2 | -77 | 0.24 |
-| slow_hot | 10% | +3.57% | 4.07 | 4.24 | 0.81 | 0.56 | 4 | -47 | 0.38 |
-| slow_hot | 50% | -0.14% | 3.12 | 3.09 | 0.77 | 1.05 | 2 | -348 | 0.59 |
-| slow_hot | 90% | -0.42% | 3.47 | 3.38 | 0.41 | 1.02 | 2 | -135 | 0.25 |
-| fast_cold | 10% | +0.03% | 1.97 | 1.97 | 0.47 | 0.54 | 2 | -68 | 0.34 |
-| fast_cold | 50% | +1.02% | 1.75 | 1.95 | 0.42 | 0.55 | 2 | -452 | 0.71 |
-| fast_cold | 90% | +0.91% | 1.85 | 2.03 | 0.42 | 0.57 | 2 | -123 | 0.28 |
-| fast_hot | 10% | -0.07% | 2.52 | 2.50 | 0.55 | 0.41 | 2 | -56 | 0.34 |
-| fast_hot | 50% | -0.64% | 2.21 | 2.08 | 0.49 | 0.69 | 2 | -439 | 0.70 |
-| fast_hot | 90% | -0.60% | 2.29 | 2.17 | 0.30 | 0.72 | 2 | -166 | 0.29 |
+| typical | 10% | +0.31% | 2.61 | 2.67 | 0.63 | 0.41 | 2 | -48 | 0.33 |
+| typical | 50% | +0.53% | 2.29 | 2.39 | 0.56 | 0.76 | 2 | -404 | 0.65 |
+| typical | 90% | +0.60% | 2.38 | 2.50 | 0.35 | 0.77 | 2 | -122 | 0.27 |
+| slow_cold | 10% | +0.95% | 3.36 | 3.11 | 0.72 | 0.42 | 4 | -42 | 0.32 |
+| slow_cold | 50% | +1.17% | 2.56 | 2.79 | 0.67 | 0.86 | 2 | -364 | 0.61 |
+| slow_cold | 90% | +1.56% | 2.60 | 2.91 | 0.43 | 0.87 | 2 | -83 | 0.25 |
+| slow_hot | 10% | +3.71% | 3.38 | 4.13 | 0.80 | 0.59 | 2 | -62 | 0.37 |
+| slow_hot | 50% | -0.64% | 3.12 | 2.99 | 0.77 | 1.06 | 2 | -347 | 0.59 |
+| slow_hot | 90% | -0.52% | 3.48 | 3.38 | 0.41 | 1.02 | 2 | -135 | 0.26 |
+| fast_cold | 10% | -0.24% | 1.98 | 1.94 | 0.47 | 0.54 | 2 | -64 | 0.34 |
+| fast_cold | 50% | +0.85% | 1.75 | 1.92 | 0.42 | 0.55 | 2 | -451 | 0.71 |
+| fast_cold | 90% | +0.67% | 1.84 | 1.98 | 0.42 | 0.58 | 2 | -130 | 0.28 |
+| fast_hot | 10% | +0.11% | 2.50 | 2.52 | 0.55 | 0.41 | 2 | -59 | 0.35 |
+| fast_hot | 50% | -0.84% | 2.21 | 2.04 | 0.49 | 0.69 | 2 | -438 | 0.70 |
+| fast_hot | 90% | -0.94% | 2.28 | 2.09 | 0.30 | 0.72 | 2 | -173 | 0.30 |
 
-The duty error is within -0.64% to +1.92% at fourteen of fifteen points and +3.57% at slow_hot and 10%, where it misses the 3% limit.
-sw crosses vin/2 four times in a period at slow_cold and slow_hot and 10%, and twice everywhere else.
+The duty error is within -0.94% to +1.56% at fourteen of fifteen points and +3.71% at slow_hot and 10%, where it misses the 3% limit.
+sw crosses vin/2 four times in a period at slow_cold and 10%, and twice everywhere else.
 Both misses are in signoff/pending, with the attempts on them.
-The drive current at typical and 50% is 6.31 mA.
+The drive current at typical and 50% is 6.35 mA.
 
-On the schematic, with the same sizes, slow_hot and 10% gave -1.04% with two crossings (`signoff sim signoff/samdriv.toml duty --corner slow_hot --at duty=0.1 --samples 0 --schematic`).
+On the schematic with the same sizes, before gh was sensed, slow_hot and 10% gave -1.04% with two crossings (`signoff sim signoff/samdriv.toml duty --corner slow_hot --at duty=0.1 --samples 0 --schematic`).
 The wiring of the drawn core lengthens the release chain and the turn-off of hs_on, so every sw pulse at low duty comes out longer.
 
 The averaged output against duty is recorded in "Averaged output against duty", sections "Results with the pulse-width correction" (schematic) and "Results on the extracted core".
-On the extracted core its endpoint figure is 1.01 to 1.78% at four corners, and at slow_hot sw is not steady from 10% to 13% duty, because the sw pulse there is set by the release and not by pwm (see Hazards).
+On the extracted core its endpoint figure was 1.01 to 1.78% at four corners just before the gh sense, and on the final design it is 4.09% at slow_hot, where the averaged sw is flat from 10% to 13% duty, because the sw pulse there is set by the high side's turn-on and the release and not by pwm (see Hazards).
 
 ## Hazards
 
-- At low duty the high side's request can go off before the charge starts, so the release waits for sw alone and every pulse comes out the same width, whatever the pwm width. On the schematic this happened at slow_hot and 10% to 12% duty, with pulses of about 2.4 ns. On the extracted core the averaged output is flat from 10% to 12% at typical, slow_cold and fast_hot and from 10% to 15% at slow_hot (see "Averaged output against duty"), and at slow_hot the pulse is about 2.7 ns against the 2 ns pwm pulse at 10%. The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path. In a trial on the schematic of an earlier state, a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
-- A lone 1 ns pwm pulse is held to 1.35 ns at sw at fast_cold, 1.71 ns at typical, 1.74 ns at fast_hot, 1.78 ns at slow_cold and 2.27 ns at slow_hot (pulse bench on the extracted core, the signoff run above).
+- At low duty the high side's request can go off before the charge starts, so the release waits for sw and, since dead_time senses gh, for the high side to conduct, and every pulse comes out the same width, whatever the pwm width. On the schematic this happened at slow_hot and 10% to 12% duty, with pulses of about 2.4 ns. On the extracted core, before the gh sense, the averaged output was flat from 10% to 12% at typical, slow_cold and fast_hot and from 10% to 15% at slow_hot, and on the final design it is flat from 10% to 13% at slow_hot (see "Averaged output against duty"). The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path. In a trial on the schematic of an earlier state, a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
+- A lone 1 ns pwm pulse is held to 1.37 ns at sw at fast_cold, 1.74 ns at typical, 1.77 ns at fast_hot, 1.81 ns at slow_cold and 2.33 ns at slow_hot (pulse bench on the extracted core, the signoff run above).
 - The sw sense divider is reset only while cleared. After a bench's operating point it can start at 0 V with sw high, and the first pulse is then released by the overflow detector.

@@ -22,7 +22,7 @@ The duty bench picks the on-resistance of its output precharge from vin, so at a
 
 ## Results
 
-The tables come from one run of `make crossings` on the schematic of every block, with dead_time sized for the wiring of its drawn layout and the bias giving vbp from its own branch. Every block works at every crossing, and no locked row of the duty bench is missed there: the largest duty error is 1.77% (ff_hot_lowvdd_lowvin, 10%), the longest delay 2.95 ns (ss_rc_low, 10%), and the dead times stay within 0.33 to 0.68 ns. sw crosses 50% exactly twice in every period. The level shifter's pull-down edge at its worst crossing (ss_cold_lowvdd_highvin) is 0.41 ns rising and 0.43 ns falling, inside its 0.9 ns budget. On a 1 V/us fall of vdd the vdd-absent hold comes back between 0.13 V (ss_rc_low) and 0.53 V of vdd.
+The tables come from one run of `make crossings` on the schematic of every block, with dead_time sized for the wiring of its drawn layout and the bias giving vbp from its own branch. That run was made before dead_time sensed gh, and it was not run again after that change. Every block works at every crossing, and no locked row of the duty bench is missed there: the largest duty error is 1.77% (ff_hot_lowvdd_lowvin, 10%), the longest delay 2.95 ns (ss_rc_low, 10%), and the dead times stay within 0.33 to 0.68 ns. sw crosses 50% exactly twice in every period. The level shifter's pull-down edge at its worst crossing (ss_cold_lowvdd_highvin) is 0.41 ns rising and 0.43 ns falling, inside its 0.9 ns budget. On a 1 V/us fall of vdd the vdd-absent hold comes back between 0.13 V (ss_rc_low) and 0.53 V of vdd.
 
 ### bias
 

@@ -94,7 +94,7 @@ The 10% end then lies high, and 13% lies 2.35% of vin below the endpoint line.
 
 ## Results on the extracted core
 
-The figures below come from one run of `make linearity` on the final design, with level_shifter and dead_time simulated from their extracted layouts (capacitance only) and the other blocks from their schematics.
+The figures below come from one run of `make linearity` on the design just before dead_time sensed gh, with level_shifter and dead_time simulated from their extracted layouts (capacitance only) and the other blocks from their schematics. The section after it gives slow_hot on the final design.
 The averaged sw is given in % of the corner's vin, the mean of the four clock averages of each run.
 
 | Duty | typical | slow_cold | slow_hot | fast_cold | fast_hot |
@@ -130,3 +130,24 @@ There the high side's request goes off before sw rises, so the correction's hold
 The drawn wiring lengthens that chain, so the flat range, which on the schematic was 10% to 12% at slow_hot alone, now reaches every corner but fast_cold.
 From 20% to 90% duty alone, the line through those two points is missed by 0.16 to 0.44% of vin at four corners and 0.89% at slow_hot (worked out from the table), so most of the bow is the flat low end.
 signoff/pending keeps the nonlinearity row with these figures.
+
+### slow_hot with the gh sense
+
+dead_time now senses gh and releases the correction's hold only once the high side conducts ("dead_time: the output filter rings at low duty on the extracted core"). slow_hot alone was run again on that design, with the same deck and duties (`signoff sim signoff/samdriv.toml linearity --corner slow_hot --samples 0 --at duty=0.1,...,0.9`, extracted core), and benches/linearity.tcl read it. The other four corners were not run again.
+
+| Duty | slow_hot (% of vin) |
+|---|---|
+| 10% | 8.918 |
+| 11% | 8.991 |
+| 12% | 8.943 |
+| 13% | 9.071 |
+| 15% | 9.889 |
+| 20% | 14.399 |
+| 30% | 24.935 |
+| 50% | 45.363 |
+| 70% | 65.763 |
+| 80% | 75.890 |
+| 90% | 85.467 |
+
+Every run is steady now, the four clock averages within 0.013% of vin of each other. The endpoint figure is 4.088% (-) at 20% and the best-fit figure 2.449% (+) at 10%, so slow_hot misses the 1% limit by more than the other corners. The averaged sw stays at 8.9 to 9.1% of vin from 10% to 13% duty, because there the request goes off before the high side conducts, and the sw pulse is set by the high side's turn-on and the release chain, not by pwm.
+

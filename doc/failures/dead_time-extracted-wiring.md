@@ -25,4 +25,4 @@ Four attempts are recorded in "Duty error on the extracted core, attempt 1" to "
 
 ## Result
 
-One run of `signoff run signoff/samdriv.toml` on the final design, with both cells extracted, gave, without mismatch, duty errors of -0.64% to +1.92% at fourteen of the fifteen corner and duty points, delays of 1.75 to 4.24 ns and dead times of 0.30 to 0.81 ns (rising) and 0.41 to 1.05 ns (falling); the table is in "Pulse-width correction in dead_time", section Results. Two misses are left, both at 10% duty and both in signoff/pending with their attempts: the duty error of +3.57% at slow_hot, and four crossings of vin/2 in a period at slow_cold and slow_hot.
+One run of `signoff run signoff/samdriv.toml` on the final design, with both cells extracted and the gh sense of "dead_time: the output filter rings at low duty on the extracted core", gave, without mismatch, duty errors of -0.94% to +1.56% at fourteen of the fifteen corner and duty points, delays of 1.75 to 4.13 ns and dead times of 0.30 to 0.80 ns (rising) and 0.41 to 1.06 ns (falling); the table is in "Pulse-width correction in dead_time", section Results. Two misses are left, both at 10% duty and both in signoff/pending with their attempts: the duty error of +3.71% at slow_hot, and four crossings of vin/2 in a period at slow_cold.

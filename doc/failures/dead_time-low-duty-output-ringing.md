@@ -22,4 +22,8 @@ In every period gl falls at 3.14 ns, the request goes off at 3.34 ns and gh star
 
 ## Fix
 
-Not made yet. The sense must not count a swing of sw that comes before the high side conducts: a trip above the swing does not suffice, because the swing reaches 0.91 vin, so the sense needs a qualifier from the high side's own turn-on (for example its gate, which dead_time does not sense yet). With the request already gone, the release must then keep the share of the rising lateness below one. The steady rows, the duty error and the crossings at slow_hot and 10% are in signoff/pending, and the same mechanism flattens the averaged output at the lowest duties at every corner but fast_cold ("Averaged output against duty", section "Results on the extracted core").
+The sense must not count a swing of sw that comes before the high side conducts. A higher trip does not suffice, because the swing reaches 0.91 vin. dead_time now senses gh as well (inverter ghs, 6 um P against 2 um N, output t_ghon), and the release gate t_relset has a fourth series device, MNrlsd, on t_ghon, so the hold is released only once gh has fallen through about vdrv/2. The pulse at low duty then ends a fixed chain delay after the high side's turn-on, which does not depend on the coil valley, instead of after the sense trip, which does. gh reaches dead_time on a sense line beside those of sw and gl, and the layout script labels the new port.
+
+## Result
+
+`signoff run signoff/samdriv.toml` on the design with the gh sense, extracted core: the steady rows are met at every corner and duty they run at (valley change at most 1.27 mA, duty change at most 0.031%, both at slow_hot and 90%; 0.37 mA and 0% at slow_hot and 10%), and sw crosses vin/2 twice at slow_hot and 10%. The linearity runs at slow_hot are steady at every duty, within 0.013% of vin over their last four clocks. The duty error at slow_hot and 10% moved from +3.57% to +3.71% and still misses (signoff/pending); every other duty point stays within -0.94% to +1.56%. `signoff run signoff/core.toml` passes on the redrawn layout, whose new port and spine grew dead_time from 64,090 to 68,275 um2.
