@@ -90,9 +90,9 @@ The on-resistance of the switch arrays at typical (vgs 3.3 V, 25 C) is 0.69 ohm 
 
 ### Run time
 
-The whole of `.ci/run` (build, tests, both sign-off runs) took 32 minutes 28 seconds on 8 cores, on a clean clone with an empty HOME, against an aim of 30 minutes. Within it, the spec simulations of `signoff run signoff/samdriv.toml` took 29.8 minutes with eight runs at once, and those of `signoff run signoff/core.toml` 2.2 minutes; the build and the project's tests take under a minute.
+The whole of `.ci/run` (build, tests, both sign-off runs) took 33 minutes 41 seconds on 8 cores, on a clean clone with an empty HOME, which misses the aim of 30 minutes. Within it, the spec simulations of `signoff run signoff/samdriv.toml` took 31.1 minutes with eight runs at once, and those of `signoff run signoff/core.toml` 2.0 minutes; the build and the project's tests take under a minute.
 
-Median run times in a separate run of `signoff run signoff/samdriv.toml`, with five to eight runs sharing the machine: a duty run (13 clocks) 110 s, a steady run (40 clocks) 330 s, a wake run 340 s, a disable run 340 s, a pulse run 82 s, a powerup run 21 s and a powerdown run 14 s. The 65 duty runs (15 corner and duty points and 50 mismatch samples) take about half of the macro's simulation time.
+Median run times in a separate run of `signoff run signoff/samdriv.toml` on the same design, with six to eleven runs sharing the 8 cores: a duty run (13 clocks) 106 s, a steady run (40 clocks) 327 s, a wake run 265 s, a disable run 288 s, a pulse run 66 s, a powerup run 24 s and a powerdown run 10 s. The 65 duty runs (15 corner and duty points and 50 mismatch samples) take about half of the macro's simulation time.
 
 ## Getting started
 
