@@ -109,11 +109,20 @@ unit: views
 	tclsh tests/measure.test
 	tclsh tests/linearity.test
 
+# Every configuration at once, each into its own log, printed whole when
+# all have ended: core.toml's runs fill the cores that the macro's last
+# long runs leave idle.
 signoff: views
-	@for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)/logs
+	@pids=""; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config >$(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; cat $(BUILD)/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

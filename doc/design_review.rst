@@ -180,8 +180,10 @@ schematic at the corner that shows it.
      - Mismatch samples run at the fast corners too. On the schematic the
        spread of 10 samples is about 0.01 ns (sigma 0.003 ns), and the least
        sample is 0.223 ns at fast_hot and 90%.
-     - project row dead_time_rise_mismatch_fast (10 samples, fast_cold and
-       fast_hot, 50% and 90%)
+     - project row dead_time_rise_mismatch_fast (10 samples at fast_hot
+       and 90%, the shortest point of a run of 10 samples at each fast
+       corner and at 50% and 90% on the extracted core: 0.299 ns there,
+       0.414 ns or more elsewhere)
 
 
 Review of the first circuit
