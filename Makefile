@@ -110,13 +110,14 @@ unit: views
 	tclsh tests/linearity.test
 
 # Every configuration at once, each into its own log, printed whole when
-# all have ended: core.toml's runs fill the cores that the macro's last
-# long runs leave idle.
+# all have ended: core.toml's runs, two at a time, fill the cores that the
+# macro's last long runs leave idle.
 signoff: views
 	@mkdir -p $(BUILD)/logs
 	@pids=""; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config >$(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  name=$$(basename $$config .toml); jobs=""; [ $$name = core ] && jobs="-j 2"; \
+	  echo "signoff run $$config $$jobs"; \
+	  signoff run $$config $$jobs >$(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
