@@ -56,7 +56,7 @@ The same figures, to the last digit, came out of `.ci/run` on a clean clone, whe
 | Dead time, rising | 0.2 to 1.5 ns | 0.300 to 0.803 ns | fast_hot, 90% (least) | met |
 | Dead time, falling | 0.2 to 1.5 ns | 0.406 to 1.059 ns | fast_hot, 10% (least) | met |
 | Dead time, 10 mismatch samples | 0.2 to 1.5 ns | 0.556 rising, 0.750 falling | typical, 50% | met |
-| Dead time rising, 10 mismatch samples, fast corners | 0.2 to 1.5 ns | 0.299 ns | fast_hot, 90% | met |
+| Dead time rising, 10 mismatch samples at fast_hot, 90% | 0.2 to 1.5 ns | 0.299 ns | fast_hot, 90% | met |
 | Gate-drive current, 50% duty | at most 14 mA | 6.35 mA | typical | met |
 | Power-down current, 105 C | at most 20 uA | 0.96 uA | fast_hot | met |
 | Wake-up, en to first sw edge | at most 200 ns | 153 ns | slow_hot | met |
@@ -90,9 +90,11 @@ The on-resistance of the switch arrays at typical (vgs 3.3 V, 25 C) is 0.69 ohm 
 
 ### Run time
 
-The whole of `.ci/run` (build, tests, both sign-off runs) took 33 minutes 41 seconds on 8 cores, on a clean clone with an empty HOME, which misses the aim of 30 minutes. Within it, the spec simulations of `signoff run signoff/samdriv.toml` took 31.1 minutes with eight runs at once, and those of `signoff run signoff/core.toml` 2.0 minutes; the build and the project's tests take under a minute.
+The whole of `.ci/run` (build, tests, both sign-off runs) took 27 minutes 0 seconds on 8 cores, on a clean clone with an empty HOME, against the aim of 30 minutes. `make signoff` runs both configurations at once: `signoff run signoff/samdriv.toml` with eight runs at a time, whose spec simulations took 26.6 minutes, and `signoff run signoff/core.toml` with two, which ended within the first 9 minutes beside it. The build and the project's tests take about a minute.
 
-Median run times in a separate run of `signoff run signoff/samdriv.toml` on the same design, with six to eleven runs sharing the 8 cores: a duty run (13 clocks) 106 s, a steady run (40 clocks) 327 s, a wake run 265 s, a disable run 288 s, a pulse run 66 s, a powerup run 24 s and a powerdown run 10 s. The 65 duty runs (15 corner and duty points and 50 mismatch samples) take about half of the macro's simulation time.
+Median run times in that run, with the cores shared as above: a duty run (13 clocks) 147 s, a steady run (40 clocks) 335 s, a wake run 331 s, a disable run (four transients) 294 s, a pulse run 80 s, a powerup run 25 s and a powerdown run 13 s; in core.toml, a shifter run 18 s and a dead_time run 156 s. The 35 duty runs (15 corner and duty points and 20 mismatch samples) take about 40% of the macro's simulation time. Each bench's time-out in the configurations is at least two and a half times its longest run (doc/failures/signoff-bench-time-outs.md).
+
+The rising dead time's mismatch row at the fast corners runs 10 samples at fast_hot and 90% duty. An earlier run of 10 samples at each fast corner and at 50% and 90% gave 0.299 to 0.304 ns there, 0.414 ns or more at the other three points, and a spread of at most 0.015 ns at each, so the row runs where the dead time is shortest.
 
 ## Getting started
 
