@@ -115,7 +115,7 @@ Longer runs are make targets whose results are kept in doc/:
 |---|---|---|
 | `make steady` | the steady bench at 10%, 20%, 50% and 90% duty, typical and slow_hot | the steady rows |
 | `make linearity` | steady averages of sw at 11 duties and five corners, 70 minutes on the extracted core; it stops with an error at slow_hot, whose runs at 10% to 13% are not steady | doc/linearity.md |
-| `make crossings` | every block bench and the duty bench at the crossings of the ranges, on the schematic, about 10 minutes | doc/crossings.md |
+| `make crossings` | every block bench and the duty bench at the crossings of the ranges, on the schematic, about 3 minutes | doc/crossings.md |
 | `make plot` | the picture of the drawn core from its GDS | doc/core.png |
 
 `make clean` removes build/.

@@ -22,7 +22,7 @@ The duty bench picks the on-resistance of its output precharge from vin, so at a
 
 ## Results
 
-The tables come from one run of `make crossings` on the schematic of every block, with dead_time sized for the wiring of its drawn layout and the bias giving vbp from its own branch. That run was made before dead_time sensed gh, and it was not run again after that change. Every block works at every crossing, and no locked row of the duty bench is missed there: the largest duty error is 1.77% (ff_hot_lowvdd_lowvin, 10%), the longest delay 2.95 ns (ss_rc_low, 10%), and the dead times stay within 0.33 to 0.68 ns. sw crosses 50% exactly twice in every period. The level shifter's pull-down edge at its worst crossing (ss_cold_lowvdd_highvin) is 0.41 ns rising and 0.43 ns falling, inside its 0.9 ns budget. On a 1 V/us fall of vdd the vdd-absent hold comes back between 0.13 V (ss_rc_low) and 0.53 V of vdd.
+The tables come from one run of `make crossings` on the schematic of every block of the final design: dead_time sized for the wiring of its drawn layout and sensing gh, and the bias giving vbp from its own branch (about 3 minutes, four runs at once). Every block works at every crossing, and no locked row of the duty bench is missed there: the largest duty error is 1.45% (ff_hot_lowvdd_lowvin, 10%), the longest delay 2.94 ns (ss_rc_low, 10%), and the dead times stay within 0.34 to 0.68 ns. sw crosses 50% exactly twice in every period. The level shifter's pull-down edge at its worst crossing (ss_cold_lowvdd_highvin) is 0.41 ns rising and 0.43 ns falling, inside its 0.9 ns budget. On a 1 V/us fall of vdd the vdd-absent hold comes back between 0.13 V (ss_rc_low) and 0.53 V of vdd. The run before dead_time sensed gh gave a largest duty error of 1.77% at the same point and the same delays and dead times within 0.07 ns.
 
 ### bias
 
@@ -48,21 +48,21 @@ The tables come from one run of `make crossings` on the schematic of every block
 
 | Corner | duty_error_pct | crossings | delay_rise_ns | delay_fall_ns | dead_time_rise_ns | dead_time_fall_ns | valley_ma |
 |---|---|---|---|---|---|---|---|
-| ff_hot_lowvdd_lowvin_duty=0.1 | 1.771 | 2 | 2.547 | 2.192 | 0.473 | 0.5654 | -6.158 |
-| ff_hot_lowvdd_lowvin_duty=0.5 | 0.1012 | 2 | 1.951 | 1.93 | 0.3916 | 0.5816 | -344.1 |
-| ff_hot_lowvdd_lowvin_duty=0.9 | 0.1377 | 2 | 2.052 | 2.024 | 0.4168 | 0.6156 | -117.8 |
-| ff_rc_high_duty=0.1 | 0.3809 | 2 | 1.489 | 1.565 | 0.387 | 0.4387 | -75.41 |
-| ff_rc_high_duty=0.5 | 0.8966 | 2 | 1.3 | 1.479 | 0.3349 | 0.4253 | -450.1 |
-| ff_rc_high_duty=0.9 | 0.6922 | 2 | 1.395 | 1.534 | 0.3683 | 0.4513 | -124.1 |
-| ss_cold_highvdd_lowvin_duty=0.1 | 0.7581 | 2 | 2.257 | 2.106 | 0.472 | 0.5545 | -32.31 |
-| ss_cold_highvdd_lowvin_duty=0.5 | 0.9448 | 2 | 1.701 | 1.89 | 0.4025 | 0.5779 | -355.6 |
-| ss_cold_highvdd_lowvin_duty=0.9 | 0.9548 | 2 | 1.808 | 1.998 | 0.4454 | 0.5945 | -93.13 |
-| ss_cold_lowvdd_highvin_duty=0.1 | 0.0924 | 2 | 1.89 | 1.871 | 0.3969 | 0.4669 | -63.26 |
-| ss_cold_lowvdd_highvin_duty=0.5 | 0.447 | 2 | 1.65 | 1.74 | 0.3388 | 0.4624 | -445.2 |
-| ss_cold_lowvdd_highvin_duty=0.9 | 0.3008 | 2 | 1.735 | 1.795 | 0.3763 | 0.4835 | -137.8 |
-| ss_rc_low_duty=0.1 | 1.014 | 2 | 2.948 | 2.745 | 0.5231 | 0.4758 | -17.81 |
-| ss_rc_low_duty=0.5 | 0.2272 | 2 | 2.269 | 2.223 | 0.4405 | 0.6601 | -340.5 |
-| ss_rc_low_duty=0.9 | 0.05344 | 2 | 2.347 | 2.336 | 0.3793 | 0.6806 | -120.5 |
+| ff_hot_lowvdd_lowvin_duty=0.1 | 1.449 | 2 | 2.541 | 2.251 | 0.4736 | 0.5632 | -11.76 |
+| ff_hot_lowvdd_lowvin_duty=0.5 | 0.1742 | 2 | 1.95 | 1.985 | 0.3917 | 0.5811 | -344.9 |
+| ff_hot_lowvdd_lowvin_duty=0.9 | 0.1354 | 2 | 2.052 | 2.08 | 0.4181 | 0.6154 | -112.2 |
+| ff_rc_high_duty=0.1 | 0.5638 | 2 | 1.48 | 1.593 | 0.3897 | 0.4358 | -78.52 |
+| ff_rc_high_duty=0.5 | 1.085 | 2 | 1.3 | 1.517 | 0.3384 | 0.4218 | -450.5 |
+| ff_rc_high_duty=0.9 | 0.8675 | 2 | 1.4 | 1.573 | 0.3725 | 0.4483 | -119.3 |
+| ss_cold_highvdd_lowvin_duty=0.1 | 0.5747 | 2 | 2.252 | 2.137 | 0.4728 | 0.5509 | -35.31 |
+| ss_cold_highvdd_lowvin_duty=0.5 | 1.129 | 2 | 1.701 | 1.926 | 0.4033 | 0.5756 | -356 |
+| ss_cold_highvdd_lowvin_duty=0.9 | 0.9589 | 2 | 1.808 | 1.999 | 0.4444 | 0.5939 | -93.13 |
+| ss_cold_lowvdd_highvin_duty=0.1 | 0.07568 | 2 | 1.878 | 1.893 | 0.3986 | 0.4639 | -66.08 |
+| ss_cold_lowvdd_highvin_duty=0.5 | 0.6297 | 2 | 1.65 | 1.776 | 0.3408 | 0.4589 | -445.7 |
+| ss_cold_lowvdd_highvin_duty=0.9 | 0.4734 | 2 | 1.738 | 1.832 | 0.3792 | 0.4794 | -133.5 |
+| ss_rc_low_duty=0.1 | 0.6087 | 2 | 2.937 | 2.815 | 0.523 | 0.4748 | -24.72 |
+| ss_rc_low_duty=0.5 | 0.09759 | 2 | 2.268 | 2.288 | 0.4411 | 0.6588 | -341.8 |
+| ss_rc_low_duty=0.9 | 0.2951 | 2 | 2.342 | 2.401 | 0.3911 | 0.6815 | -113.9 |
 
 ### hold
 
