@@ -77,10 +77,10 @@ typical: views
 steady: views
 	signoff sim signoff/samdriv.toml steady --corner typical,slow_hot --samples 0 --at duty=0.1,0.2,0.5,0.9 -j 2 --out $(BUILD)/steady
 
-# Average sw against duty at every corner, four corners at a time, two runs each
+# Average sw against duty at every corner, all five at once, two runs each
 linearity: views
 	@mkdir -p $(BUILD)/linearity
-	@printf '%s\n' $(LINEARITY_CORNERS) | xargs -P 4 -I CORNER sh -c '\
+	@printf '%s\n' $(LINEARITY_CORNERS) | xargs -P 5 -I CORNER sh -c '\
 	  echo "linearity at CORNER"; \
 	  signoff sim signoff/samdriv.toml linearity --corner CORNER --samples 0 --at duty=$(LINEARITY_DUTIES) \
 	    -j 2 --out $(BUILD)/linearity/CORNER >$(BUILD)/linearity/CORNER.log 2>&1 \

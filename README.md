@@ -78,7 +78,7 @@ The planted fault of the macro (the bias start-up left ungated) fails power_down
 
 At slow_hot and 10% duty the high side's request goes off before the high side conducts, so the correction's hold waits for gh, and the sw pulse is set by the high side's turn-on and the release chain rather than by pwm; the duty error there is +3.71%. Before dead_time sensed gh, the release followed a swing of sw from the coil's reversal that passes the sw trip before the high side turns on, the averaged sw then rose with the coil current, and the coil and the 100 nF output rang at their resonance without decay (doc/failures/dead_time-low-duty-output-ringing.md). On the schematic before the gh sense, slow_hot and 10% gave -1.04% and two crossings.
 
-The averaged output is recorded against duty in "Averaged output against duty" (doc/linearity.md, `make linearity`). On the schematic of the design before its resizing for the drawn core, its endpoint nonlinearity was 0.33 to 0.51% of vin at four corners and 2.35% at slow_hot. On the extracted core, in the sweep just before dead_time sensed gh, it was 1.01% at typical, 1.78% at slow_cold, 1.09% at fast_cold and 1.61% at fast_hot, and slow_hot was not steady; on the final design slow_hot is steady and gives 4.09%, because the transfer is flat from 10% to 13% duty there. The other four corners were not swept again. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed it.
+The averaged output is recorded against duty in "Averaged output against duty" (doc/linearity.md, `make linearity`). On the extracted core of the final design its endpoint nonlinearity is 1.23% of vin at typical, 1.97% at slow_cold, 4.09% at slow_hot, 1.22% at fast_cold and 1.92% at fast_hot, from one sweep of all five corners: the transfer is flat at the low end (10% to 11% at typical, to 12% at slow_cold and fast_hot, to 13% at slow_hot), where the sw pulse is set by the high side's turn-on and the release chain and not by pwm. On the schematic of the design before its resizing for the drawn core it was 0.33 to 0.51% at four corners and 2.35% at slow_hot. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed it.
 
 The drawn core (`signoff run signoff/core.toml`) ends SIGNOFF PASS: DRC and LVS pass for both cells, its extraction runs, the level shifter's four delay rows and the dead-time generator's four turn-off and two turn-on rows are met at every corner on the extracted netlists, and the planted fault (a MIM of dead_time left open) is caught by LVS (see "Drawn core").
 
@@ -114,7 +114,7 @@ Longer runs are make targets whose results are kept in doc/:
 | Target | What it runs | Record |
 |---|---|---|
 | `make steady` | the steady bench at 10%, 20%, 50% and 90% duty, typical and slow_hot | the steady rows |
-| `make linearity` | steady averages of sw at 11 duties and five corners, 70 minutes on the extracted core; it stops with an error at slow_hot, whose runs at 10% to 13% are not steady | doc/linearity.md |
+| `make linearity` | steady averages of sw at 11 duties and five corners, 45 minutes on the extracted core | doc/linearity.md |
 | `make crossings` | every block bench and the duty bench at the crossings of the ranges, on the schematic, about 3 minutes | doc/crossings.md |
 | `make plot` | the picture of the drawn core from its GDS | doc/core.png |
 

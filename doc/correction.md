@@ -91,8 +91,8 @@ The drive current at typical and 50% is 6.35 mA.
 On the schematic with the same sizes, before gh was sensed, slow_hot and 10% gave -1.04% with two crossings (`signoff sim signoff/samdriv.toml duty --corner slow_hot --at duty=0.1 --samples 0 --schematic`).
 The wiring of the drawn core lengthens the release chain and the turn-off of hs_on, so every sw pulse at low duty comes out longer.
 
-The averaged output against duty is recorded in "Averaged output against duty", sections "Results with the pulse-width correction" (schematic) and "Results on the extracted core".
-On the extracted core its endpoint figure was 1.01 to 1.78% at four corners just before the gh sense, and on the final design it is 4.09% at slow_hot, where the averaged sw is flat from 10% to 13% duty, because the sw pulse there is set by the high side's turn-on and the release and not by pwm (see Hazards).
+The averaged output against duty is recorded in "Averaged output against duty", sections "Results with the pulse-width correction" (schematic), "Results on the extracted core, before the gh sense" and "Results on the extracted core of the final design".
+On the extracted core of the final design its endpoint figure is 1.22 to 1.97% at four corners and 4.09% at slow_hot, where the averaged sw is flat from 10% to 13% duty, because the sw pulse there is set by the high side's turn-on and the release and not by pwm (see Hazards).
 
 ## Hazards
 

@@ -11,11 +11,11 @@ make linearity
 ```
 
 This runs benches/linearity.sp through `signoff sim` at 10, 11, 12, 13, 15, 20, 30, 50, 70, 80 and 90% duty at typical, slow_cold, slow_hot, fast_cold and fast_hot.
-Four corners run at a time, two ngspice runs each, and each corner keeps its runs in build/linearity/CORNER and the output of `signoff sim` in build/linearity/CORNER.log.
+All five corners run at once, two ngspice runs each, and each corner keeps its runs in build/linearity/CORNER and the output of `signoff sim` in build/linearity/CORNER.log.
 The deck runs the duty bench's start (benches/duty.inc) on to forty clocks and prints the average of sw over each of the last four.
 benches/linearity.tcl then reads those lines, averages the four clocks, and prints the table and two figures for each corner.
 A run whose four clock averages spread by more than 0.05% of vin is refused as not steady, and a missing or unreadable run stops the report with an error.
-On the extracted core the whole sweep took 70 minutes on 8 cores: the first four corners 38 to 41 minutes with eight runs at once, then fast_hot 30 minutes with two runs, beside a `signoff run` of the macro.
+On the extracted core of the final design the whole sweep took 45 minutes on 8 cores.
 
 | Figure | Definition |
 |---|---|
@@ -92,9 +92,9 @@ At slow_hot it misses the 1% limit, with a bow of the opposite sign to the first
 There the averaged sw is flat from 10% to 12% duty (7.5 to 7.7% of vin), because the high side's request goes off before the charge starts and the release waits for sw alone, so the sw pulse no longer follows pwm.
 The 10% end then lies high, and 13% lies 2.35% of vin below the endpoint line.
 
-## Results on the extracted core
+## Results on the extracted core, before the gh sense
 
-The figures below come from one run of `make linearity` on the design just before dead_time sensed gh, with level_shifter and dead_time simulated from their extracted layouts (capacitance only) and the other blocks from their schematics. The section after it gives slow_hot on the final design.
+The figures below come from one run of `make linearity` on the design just before dead_time sensed gh, with level_shifter and dead_time simulated from their extracted layouts (capacitance only) and the other blocks from their schematics. The section after it gives the final design.
 The averaged sw is given in % of the corner's vin, the mean of the four clock averages of each run.
 
 | Duty | typical | slow_cold | slow_hot | fast_cold | fast_hot |
@@ -131,23 +131,38 @@ The drawn wiring lengthens that chain, so the flat range, which on the schematic
 From 20% to 90% duty alone, the line through those two points is missed by 0.16 to 0.44% of vin at four corners and 0.89% at slow_hot (worked out from the table), so most of the bow is the flat low end.
 signoff/pending keeps the nonlinearity row with these figures.
 
-### slow_hot with the gh sense
+## Results on the extracted core of the final design
 
-dead_time now senses gh and releases the correction's hold only once the high side conducts ("dead_time: the output filter rings at low duty on the extracted core"). slow_hot alone was run again on that design, with the same deck and duties (`signoff sim signoff/samdriv.toml linearity --corner slow_hot --samples 0 --at duty=0.1,...,0.9`, extracted core), and benches/linearity.tcl read it. The other four corners were not run again.
+dead_time now senses gh and releases the correction's hold only once the high side conducts ("dead_time: the output filter rings at low duty on the extracted core").
+The figures below come from one sweep of that design at all five corners, with the deck, duties and command lines of `make linearity` (`signoff sim signoff/samdriv.toml linearity --corner CORNER --samples 0 --at duty=0.1,...,0.9 -j 2`), five corners at once, in 45 minutes on 8 cores; level_shifter and dead_time are extracted (capacitance only), and benches/linearity.tcl read the five logs.
+The averaged sw is given in % of the corner's vin.
 
-| Duty | slow_hot (% of vin) |
-|---|---|
-| 10% | 8.918 |
-| 11% | 8.991 |
-| 12% | 8.943 |
-| 13% | 9.071 |
-| 15% | 9.889 |
-| 20% | 14.399 |
-| 30% | 24.935 |
-| 50% | 45.363 |
-| 70% | 65.763 |
-| 80% | 75.890 |
-| 90% | 85.467 |
+| Duty | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 10% | 7.155 | 7.635 | 8.918 | 7.335 | 7.078 |
+| 11% | 7.314 | 7.685 | 8.991 | 8.833 | 7.144 |
+| 12% | 7.936 | 7.688 | 8.943 | 10.160 | 7.303 |
+| 13% | 9.578 | 9.552 | 9.071 | 11.357 | 8.130 |
+| 15% | 12.132 | 12.595 | 9.889 | 13.551 | 10.644 |
+| 20% | 17.485 | 18.012 | 14.399 | 18.753 | 16.062 |
+| 30% | 27.673 | 28.165 | 24.935 | 28.892 | 26.319 |
+| 50% | 47.821 | 48.340 | 45.363 | 48.972 | 46.544 |
+| 70% | 68.073 | 68.627 | 65.763 | 69.153 | 66.786 |
+| 80% | 78.218 | 78.813 | 75.890 | 79.225 | 76.869 |
+| 90% | 87.788 | 88.520 | 85.467 | 88.953 | 86.436 |
 
-Every run is steady now, the four clock averages within 0.013% of vin of each other. The endpoint figure is 4.088% (-) at 20% and the best-fit figure 2.449% (+) at 10%, so slow_hot misses the 1% limit by more than the other corners. The averaged sw stays at 8.9 to 9.1% of vin from 10% to 13% duty, because there the request goes off before the high side conducts, and the sw pulse is set by the high side's turn-on and the release chain, not by pwm.
+| Corner | vin | Endpoint | Where | Best fit | Where |
+|---|---|---|---|---|---|
+| typical | 3.3 V | 1.234% (-) | 12% | 0.890% (-) | 12% |
+| slow_cold | 3.0 V | 1.969% (-) | 12% | 1.404% (-) | 12% |
+| slow_hot | 3.0 V | 4.088% (-) | 20% | 2.449% (+) | 10% |
+| fast_cold | 3.6 V | 1.216% (+) | 20% | 0.843% (-) | 10% |
+| fast_hot | 3.6 V | 1.924% (-) | 13% | 1.164% (+) | 10% |
 
+Every run is steady: benches/linearity.tcl refused none.
+Every corner misses the 1% limit. At the four other corners each endpoint figure is 0.12 to 0.31% of vin worse than in the sweep before the gh sense; slow_hot is now steady and gives the largest figure.
+The low end is flat: from 10% to 11% at typical, 10% to 12% at slow_cold and fast_hot, and 10% to 13% at slow_hot, the averaged sw changes by only -0.05 to +0.16% of vin for each 1% of duty, against about 1% above 20%.
+There the high side's request goes off before the high side conducts, so the correction's hold waits for gh, and the sw pulse is set by the high side's turn-on and the release chain, not by pwm.
+fast_cold has no flat range; it rises by 1.2 to 1.5% of vin for each 1% of duty from 10% to 13%, so its curve stands above the line through 10% and 90%, most at 20%.
+From 20% to 90% duty alone, the line through those two points is missed by 0.30 to 0.49% of vin at four corners and 0.60% at slow_hot (worked out from the table), so most of the bow is the low end.
+signoff/pending keeps the nonlinearity row with these figures.
