@@ -90,7 +90,7 @@ The on-resistance of the switch arrays at typical (vgs 3.3 V, 25 C) is 0.69 ohm 
 
 ### Run time
 
-The whole of `.ci/run` (build, tests, both sign-off runs) took 27 minutes 0 seconds on 8 cores, on a clean clone with an empty HOME, against the aim of 30 minutes. `make signoff` runs both configurations at once: `signoff run signoff/samdriv.toml` with eight runs at a time, whose spec simulations took 26.6 minutes, and `signoff run signoff/core.toml` with two, which ended within the first 9 minutes beside it. The build and the project's tests take about a minute.
+The whole of `.ci/run` (build, tests, both sign-off runs) took 27 minutes 0 seconds on 8 cores, on a clean clone with an empty HOME, against the aim of 30 minutes. `make signoff` runs both configurations at once: `signoff run signoff/samdriv.toml` with eight runs at a time, whose spec simulations took 26.6 minutes, and `signoff run signoff/core.toml` with two, whose spec simulations took 8.9 minutes beside it. The build and the project's tests take about a minute.
 
 Median run times in that run, with the cores shared as above: a duty run (13 clocks) 147 s, a steady run (40 clocks) 335 s, a wake run 331 s, a disable run (four transients) 294 s, a pulse run 80 s, a powerup run 25 s and a powerdown run 13 s; in core.toml, a shifter run 18 s and a dead_time run 156 s. The 35 duty runs (15 corner and duty points and 20 mismatch samples) take about 40% of the macro's simulation time. Each bench's time-out in the configurations is at least two and a half times its longest run (doc/failures/signoff-bench-time-outs.md).
 
