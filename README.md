@@ -90,7 +90,7 @@ The on-resistance of the switch arrays at typical (vgs 3.3 V, 25 C) is 0.69 ohm 
 
 ### Run time
 
-The whole of `.ci/run` (build, tests, both sign-off runs) took 26 minutes 55 seconds on 8 cores, on a clean clone with an empty HOME, against the aim of 30 minutes. `make signoff` runs both configurations at once: `signoff run signoff/samdriv.toml` with eight runs at a time, whose spec simulations took 26.5 minutes, and `signoff run signoff/core.toml` with two, whose spec simulations took 9.3 minutes beside it; the build and the project's tests take under a minute. The macro's runs start in the order of its rows, with the longest project rows first, so the run ends on the short powerup runs.
+The whole of `.ci/run` (build, tests, both sign-off runs) took 26 minutes 55 seconds on 8 cores, on a clean clone with an empty HOME, against the aim of 30 minutes, and 27 minutes 11 seconds again after the time-outs were widened. `make signoff` runs both configurations at once: `signoff run signoff/samdriv.toml` with eight runs at a time, whose spec simulations took 26.5 minutes, and `signoff run signoff/core.toml` with two, whose spec simulations took 9.3 minutes beside it; the build and the project's tests take under a minute. The macro's runs start in the order of its rows, with the longest project rows first, so the run ends on the short powerup runs.
 Three earlier clean-clone runs, with the rows in their old order or core.toml at eight runs at a time, took 25 minutes 54 seconds, 27 minutes 0 seconds and 30 minutes 13 seconds; in the slowest of them a duty run's median was 167 s against 146 s, and the last five disable runs ran alone for the final six minutes.
 
 Median run times in the 26:55 run, with the cores shared as above: a duty run (13 clocks) 146 s, a steady run (40 clocks) 380 s, a wake run 348 s, a disable run (four transients) 357 s, a pulse run 74 s, a powerup run 26 s and a powerdown run 12 s; in core.toml, a shifter run 19 s and a dead_time run 182 s. The 35 duty runs (15 corner and duty points and 20 mismatch samples) take about 40% of the macro's simulation time. Each bench's time-out in the configurations is at least two and a half times its longest run over those four runs (doc/failures/signoff-bench-time-outs.md).
