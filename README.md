@@ -95,7 +95,7 @@ Three earlier clean-clone runs, with the rows in their old order or core.toml at
 
 Median run times in the 26:55 run, with the cores shared as above: a duty run (13 clocks) 146 s, a steady run (40 clocks) 380 s, a wake run 348 s, a disable run (four transients) 357 s, a pulse run 74 s, a powerup run 26 s and a powerdown run 12 s; in core.toml, a shifter run 19 s and a dead_time run 182 s. The 35 duty runs (15 corner and duty points and 20 mismatch samples) take about 40% of the macro's simulation time. Each bench's time-out in the configurations is at least two and a half times its longest run over those four runs (doc/failures/signoff-bench-time-outs.md).
 
-The rising dead time's mismatch row at the fast corners runs 10 samples at fast_hot and 90% duty. An earlier run of 10 samples at each fast corner and at 50% and 90% gave 0.299 to 0.304 ns there, 0.414 ns or more at the other three points, and a spread of at most 0.015 ns at each, so the row runs where the dead time is shortest.
+The rising dead time's mismatch row at the fast corners runs 10 samples at fast_hot and 90% duty. An earlier clean-clone `signoff run signoff/samdriv.toml` on the extracted core, with 10 samples at each fast corner and at 50% and 90%, gave 0.299 to 0.304 ns there, 0.414 ns or more at the other three points, and a spread of at most 0.015 ns at each, so the row runs where the dead time is shortest.
 
 ## Getting started
 

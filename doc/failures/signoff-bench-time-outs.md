@@ -5,4 +5,4 @@ On a clean-clone `.ci/run` with eight runs sharing the 8 cores, the disable runs
 One clean-clone CI run on another machine of the same kind ended `SIGNOFF FAIL` on the spec check, with every figure that its printed part showed equal to the local run's, which ended `SIGNOFF OPEN`.
 The part of that output that was kept does not name the failed item; a disable run cut at its 6-minute limit is the one cause that fits both runs, since signoff fails a run that times out.
 
-Fix: each time-out is now at least two and a half times the longest run of its bench in a clean-clone run with eight runs at once and core.toml beside them (signoff/samdriv.toml, beside the benches). A hung run still fails.
+Fix: each time-out is now at least two and a half times the longest run of its bench over four clean-clone runs with eight runs at once and core.toml beside them (signoff/samdriv.toml, beside the benches). A hung run still fails.
