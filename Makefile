@@ -10,8 +10,9 @@ export TMPDIR := /tmp
 
 LINEARITY_DUTIES := 0.1,0.11,0.12,0.13,0.15,0.2,0.3,0.5,0.7,0.8,0.9
 LINEARITY_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+comma := ,
 
-.PHONY: all views netlist coil synth layout plot typical test unit signoff pending steady linearity crossings clean
+.PHONY: all views netlist coil synth layout plot plots typical test unit signoff pending steady linearity model-check ron efficiency waves crossings clean
 
 all: views typical
 
@@ -68,7 +69,7 @@ doc/core.png: layout/plot.py $(BUILD)/layout/level_shifter.gds $(BUILD)/layout/d
 
 # Simulate the macro at the typical corner
 typical: views
-	@for bench in duty wake powerdown pulse; do \
+	@for bench in duty wake powerdown pulse model; do \
 	  echo "simulate $$bench at typical"; \
 	  signoff sim signoff/samdriv.toml $$bench --corner typical --samples 0 --out $(BUILD)/typical/$$bench || exit 1; \
 	done
@@ -86,6 +87,37 @@ linearity: views
 	    -j 2 --out $(BUILD)/linearity/CORNER >$(BUILD)/linearity/CORNER.log 2>&1 \
 	  || { echo "linearity at CORNER failed, see $(BUILD)/linearity/CORNER.log"; exit 255; }'
 	tclsh benches/linearity.tcl $(LINEARITY_DUTIES) linearity $(LINEARITY_CORNERS:%=$(BUILD)/linearity/%.log)
+
+# Set the model's transfer at every corner beside the transistors' record
+# signoff sim exits non-zero where the nonlinearity row is missed, so its
+# status is not used; the check refuses a corner whose run failed.
+model-check: views
+	@rm -rf $(BUILD)/model_check
+	@echo "model at $(LINEARITY_CORNERS)"
+	@signoff sim signoff/samdriv.toml model --corner $(subst $(eval) ,$(comma),$(LINEARITY_CORNERS)) --samples 0 -j 5 \
+	  --out $(BUILD)/model_check >$(BUILD)/model_check.log 2>&1; cat $(BUILD)/model_check.log
+	tclsh benches/model_check.tcl doc/linearity.md $(LINEARITY_CORNERS:%=$(BUILD)/model_check/spec/model/%)
+
+# Datasheet runs: each switch's on-resistance at every corner, the power
+# stage's efficiency at 100 mA, and the waveforms behind the plots
+ron: views
+	signoff sim signoff/samdriv.toml ron --corner $(subst $(eval) ,$(comma),$(LINEARITY_CORNERS)) --samples 0 -j 2 --out $(BUILD)/ron
+
+efficiency: views
+	signoff sim signoff/samdriv.toml efficiency --corner typical --samples 0 --at duty=0.1,0.5,0.9 -j 3 --out $(BUILD)/efficiency
+
+waves: views
+	signoff sim signoff/samdriv.toml waves --corner $(subst $(eval) ,$(comma),$(LINEARITY_CORNERS)) --samples 0 --at duty=0.1,0.5,0.9 \
+	  -j 4 --out $(BUILD)/waves
+	signoff sim signoff/samdriv.toml wake_waves --corner typical --samples 0 --out $(BUILD)/wake_waves
+
+# Plots of the datasheet, drawn with matplotlib from a virtual environment
+$(BUILD)/venv/bin/python:
+	python3 -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install --quiet matplotlib
+
+plots: waves $(BUILD)/venv/bin/python
+	$(BUILD)/venv/bin/python doc/plots.py
 
 # Run each block's bench, and the duty bench, at the crossings of the ranges
 CROSSINGS := ss_cold_lowvdd_highvin ss_cold_highvdd_lowvin ff_hot_lowvdd_lowvin ss_rc_low ff_rc_high
@@ -108,6 +140,9 @@ unit: views
 	tclsh tests/coil.test
 	tclsh tests/measure.test
 	tclsh tests/linearity.test
+	tclsh tests/model.test
+	tclsh tests/datasheet.test
+	tclsh flow/reports.test
 
 # Every configuration at once, each into its own log, printed whole when
 # all have ended: core.toml's runs, two at a time, fill the cores that the

@@ -1,45 +1,6 @@
 Samdriv wake-up bench
 
-* vin and vdd come from signoff, for each corner
-.param start_duty=0.1
-.param period=20n edge=100p iload=0.1
-.param ten=21n tstop=320n
-.csparam sw_half={vin/2}
-.csparam en_half={vdd/2}
-
-.include build/synth/sequencer.spice
-.include build/coil/coil.spice
-.include spice/samdriv_analog.spice
-.include spice/samdriv.spice
-
-* supplies
-vvin vin 0 {vin}
-vvdrv vdrv 0 {vin}
-vvdd vdd 0 {vdd}
-vpgnd pgnd 0 0
-vvss vss 0 0
-
-* clk rises at every multiple of the period; pwm rises half a period later
-vclk clk_source 0 pulse(0 {vdd} {period-edge/2} {edge} {edge} {period/2-edge} {period})
-rclk clk_source clk 500
-vpwm pwm_source 0 pulse(0 {vdd} {1.5*period-edge/2} {edge} {edge} {start_duty*period-edge} {period})
-rpwm pwm_source pwm 500
-
-* en rises 1 ns after a clk edge, the latest point before an edge is lost
-ven en_source 0 pwl(0 0 {ten-edge/2} 0 {ten+edge/2} {vdd})
-ren en_source en 1k
-
-xdut pwm clk en sw vin pgnd vdrv vdd vss samdriv
-
-* coil into a discharged 100 nF and a resistor that draws 100 mA at 10% duty
-vcoil sw coil_in 0
-xcoil coil_in out 0 coil
-cout out 0 100n
-rload out 0 {start_duty*vin/iload}
-
-* abstol as in the duty bench, where 1 pA stalled the transient
-.option abstol=1e-10
-.tran 10p {tstop}
+.include benches/wake.inc
 
 .control
 set num_threads=1

@@ -89,10 +89,15 @@ Findings of the plan
      - Four faults, each aimed at a short bench: bias start-up (power_down),
        dead-time capacitor (nonlinearity), core MIM (the core's row),
        sequencer edge count (sequencer_bench).
-     - the bias fault (power_down) and the core MIM fault (LVS of
-       dead_time, see C5) are planted; the dead-time capacitor and
-       sequencer faults come with the model and the sequencer's bench and
-       are listed in signoff/pending
+     - the faults check of ``signoff run signoff/samdriv.toml`` and
+       ``signoff run signoff/core.toml``: the bias fault fails power_down,
+       the core MIM fault fails LVS of dead_time (see C5), the sequencer
+       fault (release on the sixth edge) fails sequencer_bench; the
+       dead-time capacitor fault (Ch four times too large,
+       tests/faults/dead_time_capacitor_large.patch) moves the model's
+       rising dead time from 0.57 to 0.65 ns at typical, but the
+       nonlinearity row already fails at three corners without it, so it
+       cannot be caught and stands in signoff/pending
    * - m1
      - The sw-rising path had one inversion more than the sw-falling path.
      - minor
@@ -210,9 +215,12 @@ currents probed in a copy of the design.
      - serious
      - A per-cycle pulse-width correction in dead_time stretches each sw
        pulse by a share of its own rising lateness (``doc/correction.md``).
-     - ``make linearity`` (``doc/linearity.md``), duty rows at every corner;
-       on the extracted core the endpoint figure still misses 1% at every
-       corner, and the nonlinearity row is pending
+     - ``make linearity`` (``doc/linearity.md``), duty rows at every corner,
+       and the nonlinearity row on the real-number model, whose transfer
+       ``make model-check`` sets beside that record (within 0.84% of vin
+       at 10% and 90% at every corner); the model gives 0.82% at typical,
+       0.73% at fast_cold and 1.37 to 5.29% at the other corners, the
+       transistors' record 1.22 to 4.09%, and the row is pending
    * - C2
      - slow_cold at 10%: delay_fall reads 0.176 ns, because the pwm fall is
        paired with the ring-back dip of sw after its rise. The true delay is

@@ -5,6 +5,9 @@ It takes a 1.8 V PWM signal and switches a 3.0 to 3.6 V supply onto a square spi
 Every timing edge crosses the level shifter as a pull-down, and each edge of sw follows the turn-off of the conducting switch, so the duty error reduces to the skew between the two turn-off paths.
 At low duty the coil current is too weak to swing sw before the high side turns on, so dead_time measures how late each rising edge of sw is and stretches the same sw pulse by a share of that lateness (see "Pulse-width correction in dead_time").
 A SystemVerilog sequencer holds both switches off for six clocks after enable while the bias starts, and a vdd-absent hold in the level shifter keeps both switches off while vdd is missing, so the supplies may come up in any order.
+A real-number SystemVerilog model of the delays, dead times and averaged output takes its parameters from short block simulations at each corner and carries the averaged output against duty.
+
+The user's guide, with every characteristic, each switch's on-resistance, the area, the coil model, the efficiency and the application notes, is the datasheet (doc/datasheet.md).
 
 ## Block diagram
 
@@ -72,21 +75,27 @@ The same figures, to the last digit, came out of `.ci/run` on a clean clone, whe
 | Power-up, rails and side latches from off | at most 0.5 V | 7.9 uV | fast_hot | met |
 | Disable inside the hold, en to high side off | at most 5 ns | 3.66 ns | slow_hot | met |
 | Disable inside the hold, coil peak | under 1 A | 0.61 A | fast_hot | met |
-| Nonlinearity, model agreement, sequencer rows | | | | not built, pending |
+| Averaged output nonlinearity (model) | at most 1% of vin | 5.29% | slow_hot, 15% | missed, pending |
+| Model against transistors, 50% duty | at most 2% of vin | 0.06% | typical | met |
+| Switch on-resistance, high and low side (schematic) | at most 0.7 ohm | 0.689 and 0.697 ohm | typical | met |
+| Sequencer testbench, failed checks (Icarus, RTL) | 0 | 0 of 1277 | | met |
+| Sequencer reset test, unknown outputs (Icarus, RTL) | 0 | 0 of 111 samples | | met |
+| Sequencer setup and hold slack (OpenROAD, 5% derate) | at least 0 | 14.40 and 0.267 ns | slow, fast | met |
+| Sequencer routing violations | 0 | 0 | | met |
 
-The planted fault of the macro (the bias start-up left ungated) fails power_down, so the faults check passes.
+Of the four planted faults, the bias start-up left ungated fails power_down, the sequencer releasing on the sixth edge fails sequencer_bench, and a MIM of the drawn core left open fails LVS in signoff/core.toml. The dead-time capacitor typed four times too large moves the model's rising dead time from 0.57 to 0.65 ns at typical, but the nonlinearity row already fails without it, so it cannot be caught and stands in signoff/pending.
 
 At slow_hot and 10% duty the high side's request goes off before the high side conducts, so the correction's hold waits for gh, and the sw pulse is set by the high side's turn-on and the release chain rather than by pwm; the duty error there is +3.71%. Before dead_time sensed gh, the release followed a swing of sw from the coil's reversal that passes the sw trip before the high side turns on, the averaged sw then rose with the coil current, and the coil and the 100 nF output rang at their resonance without decay (doc/failures/dead_time-low-duty-output-ringing.md). On the schematic before the gh sense, slow_hot and 10% gave -1.04% and two crossings.
 
-The averaged output is recorded against duty in "Averaged output against duty" (doc/linearity.md, `make linearity`). On the extracted core of the final design its endpoint nonlinearity is 1.23% of vin at typical, 1.97% at slow_cold, 4.09% at slow_hot, 1.22% at fast_cold and 1.92% at fast_hot, from one sweep of all five corners: the transfer is flat at the low end (10% to 11% at typical, to 12% at slow_cold and fast_hot, to 13% at slow_hot), where the sw pulse is set by the high side's turn-on and the release chain and not by pwm. On the schematic of the design before its resizing for the drawn core it was 0.33 to 0.51% at four corners and 2.35% at slow_hot. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed it.
+The nonlinearity row is judged on the real-number model (doc/model.md), which the model bench runs from 10% to 90% duty in 1% steps with parameters from benches/model_edges.sp at each corner. It gives 0.82% of vin at typical, 1.37% at slow_cold, 5.29% at slow_hot, 0.73% at fast_cold and 1.69% at fast_hot, so the row misses at three corners. The transistors' own averages are recorded in "Averaged output against duty" (doc/linearity.md, `make linearity`): 1.23%, 1.97%, 4.09%, 1.22% and 1.92% on the extracted core of the final design. `make model-check` sets the model beside that record; the model meets the transistors' 10% and 90% points within 0.84% of vin at every corner, and from 30% to 80% agrees within 0.41%. Both are flat at the low end at slow_hot, where the sw pulse is set by the high side's turn-on and the correction's hold rather than by pwm; at typical and slow_cold the transistors stay flat to 12% while the model leaves the hold at 11%. On the schematic of the design before its resizing for the drawn core the transistors gave 0.33 to 0.51% at four corners and 2.35% at slow_hot. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed the row.
 
 The drawn core (`signoff run signoff/core.toml`) ends SIGNOFF PASS: DRC and LVS pass for both cells, its extraction runs, the level shifter's four delay rows and the dead-time generator's four turn-off and two turn-on rows are met at every corner on the extracted netlists, and the planted fault (a MIM of dead_time left open) is caught by LVS (see "Drawn core").
 
 signoff/pending lists every item that is still open, each with its best figure and its reason.
 
-sw swings below pgnd and above vin in the dead times, through the switches' body diodes. In the schematic runs of the first circuit it reached -1.0 to -1.8 V in the falling dead time, and at 20% to 90% duty it overshot vin by up to 1.6 V in the rising one. These swings were not measured again on the present design.
+sw swings below pgnd and above vin in the dead times, through the switches' body diodes. On the extracted core (benches/waves.sp at the five corners and 10%, 50% and 90% duty) it reaches -1.09 to -1.81 V in the falling dead time, and at 50% and 90% duty it overshoots vin by 1.22 to 1.83 V in the rising one; at 10% the node reaches only 2.1 to 2.9 V before the high side turns on.
 
-The on-resistance of the switch arrays at typical (vgs 3.3 V, 25 C) is 0.69 ohm for switch_hs and 0.70 ohm for switch_ls, from benches/blocks/switch_tb.sp.
+The on-resistance of the switch arrays at typical (gate at 0 V or vdrv, 100 mA, 25 C) is 0.689 ohm for switch_hs and 0.697 ohm for switch_ls on the schematic (benches/ron.sp); the datasheet gives every corner.
 
 ### Run time
 
@@ -99,7 +108,7 @@ The rising dead time's mismatch row at the fast corners runs 10 samples at fast_
 
 ## Getting started
 
-You need the SKY130 PDK under PDK_ROOT (default /opt/pdk), xschem, ngspice, Yosys, Magic, Netgen, KLayout, tclsh and `signoff`, the project's sign-off command. On a fresh machine:
+You need the SKY130 PDK under PDK_ROOT (default /opt/pdk), xschem, ngspice, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), tclsh and `signoff`, the project's sign-off command. On a fresh machine:
 
 ```
 make          # netlist every view, write the coil model, the sequencer and the core layout, simulate the macro at typical
@@ -117,6 +126,10 @@ Longer runs are make targets whose results are kept in doc/:
 | `make steady` | the steady bench at 10%, 20%, 50% and 90% duty, typical and slow_hot | the steady rows |
 | `make linearity` | steady averages of sw at 11 duties and five corners, 45 minutes on the extracted core | doc/linearity.md |
 | `make crossings` | every block bench and the duty bench at the crossings of the ranges, on the schematic, about 3 minutes | doc/crossings.md |
+| `make model-check` | the model bench at the five corners, set beside the transistors' record; fails where the model misses the 10% or 90% point by more than 1% of vin | doc/linearity.md, "Model against the transistors" |
+| `make ron` | each switch's on-resistance at the five corners | doc/datasheet.md |
+| `make efficiency` | the power stage's efficiency and losses at 100 mA and 10%, 50% and 90% duty, typical | doc/datasheet.md |
+| `make plots` | the waveform runs at typical, then the datasheet's plots (matplotlib in a virtual environment under build/) | doc/plot_*.png |
 | `make plot` | the picture of the drawn core from its GDS | doc/core.png |
 
 `make clean` removes build/.
@@ -133,10 +146,17 @@ Longer runs are make targets whose results are kept in doc/:
 | disable | benches/disable.sp | en falling inside the correction's hold at 10% duty, to the high side off |
 | pulse | benches/pulse.sp | width at sw of a lone 1 ns pwm pulse |
 | linearity | benches/linearity.sp | the averaged sw of the last four of 40 clocks, for `make linearity` |
+| model | `tclsh benches/model.tcl nonlinearity` | the model's parameters from benches/model_edges.sp, its averaged sw from 10% to 90% in 1% steps, and the endpoint nonlinearity |
+| agreement | `tclsh benches/model.tcl agreement` | the model and the transistors (benches/linearity.sp to 16 clocks) at 50% duty, typical |
+| ron | benches/ron.sp | each switch's on-resistance at 100 mA, gate driven as its buffer drives it |
+| efficiency | benches/efficiency.sp | power from each supply, delivered power and the loss split, for `make efficiency` |
+| waves, wake_waves | benches/waves.sp, benches/wake_waves.sp | the duty and wake benches writing their waveforms, for `make plots` |
+| sequencer | `tclsh tests/sequencer.tcl` | the sequencer's self-checking testbench around the model and its reset test, in Icarus |
+| flow | `tclsh flow/sequencer.tcl` | the sequencer through the stock OpenROAD flow on sky130hd at 20 ns, slow and fast corners, 5% derate |
 | shifter | benches/shifter.sp | the level shifter's delay per edge, for signoff/core.toml |
 | dead_time | benches/dead_time.sp | the dead-time generator's turn-off and turn-on edges in the macro, for signoff/core.toml |
 
-benches/measure.inc holds the duty measurements, and tests/measure.test runs them on the synthetic waveforms in tests/cases/. benches/linearity.tcl computes the endpoint and best-fit nonlinearity, tested by tests/linearity.test. benches/blocks/ has a bench for each block, which benches/blocks.toml runs at any corner or crossing, for example `signoff sim benches/blocks.toml bias --corner slow_hot --samples 0`.
+benches/measure.inc holds the duty measurements, and tests/measure.test runs them on the synthetic waveforms in tests/cases/. benches/linearity.tcl computes the endpoint and best-fit nonlinearity, tested by tests/linearity.test. benches/model.tcl derives the model's parameters, runs the model and computes the agreement, tested by tests/model.test; flow/reports.tcl reads the flow's slack and routing reports, tested by flow/reports.test. benches/blocks/ has a bench for each block, which benches/blocks.toml runs at any corner or crossing, for example `signoff sim benches/blocks.toml bias --corner slow_hot --samples 0`.
 
 ## Drawn core
 
@@ -153,4 +173,4 @@ Sizes come from the GDS that `make layout` writes; the device counts (after LVS 
 
 ## Design notes
 
-The design notes are in doc/: correction.md describes the pulse-width correction, level_shifter.md the level shifter and its vdd-absent hold, core.md the drawn core, linearity.md and crossings.md the long runs, and design_review.rst the review findings and what covers them. failures/ has a note for each design failure, and attempts/ records the attempts on a row that is still missed.
+The design notes are in doc/: datasheet.md is the user's guide, model.md describes the real-number model, correction.md the pulse-width correction, level_shifter.md the level shifter and its vdd-absent hold, core.md the drawn core, linearity.md and crossings.md the long runs, and design_review.rst the review findings and what covers them. failures/ has a note for each design failure, and attempts/ records the attempts on a row that is still missed.

@@ -166,3 +166,39 @@ There the high side's request goes off before the high side conducts, so the cor
 fast_cold has no flat range; it rises by 1.2 to 1.5% of vin for each 1% of duty from 10% to 13%, so its curve stands above the line through 10% and 90%, most at 20%.
 From 20% to 90% duty alone, the line through those two points is missed by 0.30 to 0.49% of vin at four corners and 0.60% at slow_hot (worked out from the table), so most of the bow is the low end.
 signoff/pending keeps the nonlinearity row with these figures.
+
+## Model against the transistors
+
+The nonlinearity row is judged on the real-number model ("Real-number model"), which takes its parameters from the edge deck at the corner being run.
+`make model-check` ran the model bench at the five corners on the extracted core of the final design (level_shifter and dead_time extracted, capacitance only) and set the model's transfer beside the table of the section above.
+Each cell gives the model's averaged sw in % of vin and, in parentheses, its difference from the transistors' value at the same duty and corner.
+
+| Duty | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 10% | 6.791 (-0.364) | 6.802 (-0.833) | 9.273 (+0.355) | 8.168 (+0.833) | 7.304 (+0.226) |
+| 11% | 7.398 (+0.084) | 7.439 (-0.246) | 9.276 (+0.285) | 9.375 (+0.542) | 7.304 (+0.160) |
+| 12% | 8.783 (+0.847) | 9.058 (+1.370) | 9.276 (+0.333) | 10.596 (+0.436) | 7.594 (+0.291) |
+| 13% | 10.213 (+0.635) | 10.803 (+1.251) | 9.276 (+0.205) | 11.732 (+0.375) | 8.811 (+0.681) |
+| 15% | 12.521 (+0.389) | 13.133 (+0.538) | 8.730 (-1.159) | 13.872 (+0.321) | 11.190 (+0.546) |
+| 20% | 17.715 (+0.230) | 18.321 (+0.309) | 15.040 (+0.641) | 19.007 (+0.254) | 16.396 (+0.334) |
+| 30% | 27.780 (+0.107) | 28.354 (+0.189) | 25.143 (+0.208) | 29.081 (+0.189) | 26.474 (+0.155) |
+| 50% | 47.894 (+0.073) | 48.379 (+0.039) | 45.160 (-0.203) | 49.224 (+0.252) | 46.652 (+0.108) |
+| 70% | 68.036 (-0.037) | 68.553 (-0.074) | 65.357 (-0.406) | 69.323 (+0.170) | 66.814 (+0.028) |
+| 80% | 78.150 (-0.068) | 78.697 (-0.116) | 75.559 (-0.331) | 79.359 (+0.134) | 76.884 (+0.015) |
+| 90% | 87.636 (-0.152) | 87.958 (-0.562) | 85.165 (-0.302) | 89.090 (+0.137) | 86.661 (+0.225) |
+
+| Corner | Model, endpoint (1% steps) | Where | Transistors, endpoint | Largest difference at 10% and 90% |
+|---|---|---|---|---|
+| typical | 0.824% (+) | 22% | 1.234% (-) at 12% | 0.364% |
+| slow_cold | 1.374% (+) | 20% | 1.969% (-) at 12% | 0.833% |
+| slow_hot | 5.287% (-) | 15% | 4.088% (-) at 20% | 0.355% |
+| fast_cold | 0.725% (+) | 21% | 1.216% (+) at 20% | 0.833% |
+| fast_hot | 1.693% (-) | 12% | 1.924% (-) at 13% | 0.226% |
+
+The model meets the transistors' 10% and 90% points within 1% of vin, the nonlinearity row's limit, at every corner (0.23 to 0.83%), so the line through them is the transistors' line within that.
+From 30% to 80% it agrees within 0.41% of vin at every corner, and within 0.26% except at slow_hot.
+It reproduces the flat low end at slow_hot (10% to 13%) and fast_hot (10% to 11%), where the hold sets the sw pulse.
+It does not reproduce the flat range of 10% to 12% at typical and slow_cold: there the model leaves the hold at 11% and rises at once, so it lies 0.85 and 1.37% of vin above the transistors at 12%, and its largest deviation moves to the bulge at 20% to 22%.
+At slow_cold the transistors' node also rings back through vin/2 after its part swing at 10% (four crossings), which the model does not hold.
+At typical and fast_cold the model's figure (0.82 and 0.73%) is under the 1% limit while the transistors' record (1.23 and 1.22%) is over it; at the other three corners both miss it.
+The nonlinearity row therefore stays in signoff/pending, with the model's figures.
