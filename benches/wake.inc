@@ -36,6 +36,9 @@ xcoil coil_in out 0 coil
 cout out 0 100n
 rload out 0 {start_duty*vin/iload}
 
-* abstol as in the duty bench, where 1 pA stalled the transient
+* abstol and the 20 ps step bound as in the duty bench, where 1 pA stalled
+* the transient. A 10 ps bound took twice the time and moved wake_ns and
+* bias_settle_ns by at most 0.01 ns and the coil peak by 1.4 mA at typical
+* and slow_hot.
 .option abstol=1e-10
-.tran 10p {tstop}
+.tran 20p {tstop}

@@ -203,6 +203,54 @@ test model-unsettled "a period too short for the edges never settles, which fail
     model::sweep [dict merge [typical_parameters] {period 1e-9}] 50 50
 } -returnCodes error -match glob -result "the model failed: *did not settle*"
 
+# Model against the record (benches/model_check.tcl)
+source [file join $root benches model_check.tcl]
+set record_text {# Averaged output against duty
+
+## Results on the extracted core of the final design
+
+| Duty | typical | slow_hot |
+|---|---|---|
+| 10% | 7.155 | 8.918 |
+| 50% | 47.821 | 45.363 |
+| 90% | 87.788 | 85.467 |
+
+| Corner | vin |
+|---|---|
+| typical | 3.3 V |
+
+## Model against the transistors
+
+| Duty | typical | slow_hot |
+|---|---|---|
+| 10% | 1.0 | 1.0 |
+}
+proc model_points {low middle high} {
+    dict create 0.1 $low 0.5 $middle 0.9 $high
+}
+test check-record "the record's table of one section, by corner and duty" -body {
+    set table [check::record $record_text "Results on the extracted core of the final design"]
+    list [dict get $table typical 0.1] [dict get $table slow_hot 0.9] [dict size [dict get $table typical]]
+} -result {7.155 85.467 3}
+test check-record-missing "a missing section fails" -body {
+    check::record $record_text "Results on the schematic"
+} -returnCodes error -result {no section "Results on the schematic"}
+test check-record-garbled "a cell that is not a number fails" -body {
+    check::record [string map {47.821 47,821} $record_text] "Results on the extracted core of the final design"
+} -returnCodes error -result "typical at 50%: not a number: 47,821"
+test check-ends-low "the larger difference at the ends, 10% above 90%" -body {
+    format %.3f [check::compare typical [model_points 8.155 47.821 87.588] [dict create 0.1 7.155 0.5 47.821 0.9 87.788]]
+} -result 1.000
+test check-ends-high "the larger difference at the ends, 90% above 10%" -body {
+    format %.3f [check::compare typical [model_points 7.055 47.821 89.288] [dict create 0.1 7.155 0.5 47.821 0.9 87.788]]
+} -result 1.500
+test check-ends-middle "a difference in the middle does not count at the ends" -body {
+    format %.3f [check::compare typical [model_points 7.155 50.821 87.788] [dict create 0.1 7.155 0.5 47.821 0.9 87.788]]
+} -result 0.000
+test check-missing-duty "a record duty that the model lacks fails" -body {
+    check::compare typical [dict create 0.1 7.0 0.9 87.0] [dict create 0.1 7.155 0.5 47.821 0.9 87.788]
+} -returnCodes error -result "the model has no point at typical and 50.0%"
+
 # Report and set the exit code, which cleanupTests leaves at 0
 set failed $tcltest::numTests(Failed)
 set total $tcltest::numTests(Total)

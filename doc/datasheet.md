@@ -302,3 +302,7 @@ sw, gh and gl over clock 11 at 10% and 50% duty, typical (run W).
 ![Wake-up](plot_wake.png)
 
 en, run, sw and the coil current from en rising at 10% duty into a discharged output, typical (run K).
+
+![Drawn core](core.png)
+
+The drawn core, level_shifter beside dead_time, from the GDS that layout/core.tcl writes (`make plot`, layout/plot.py).
