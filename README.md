@@ -45,9 +45,9 @@ The leaf blocks are xschem schematics in xschem/. dead_time, buffer_hs and buffe
 ## Results
 
 The figures below come from one run of `signoff run signoff/samdriv.toml` over the five corners of the locked limits (typical, slow_cold, slow_hot, fast_cold, fast_hot), at 10%, 50% and 90% duty where a row asks for it; `make test` runs the same.
-The level shifter and the dead-time generator are simulated from their extracted layouts (capacitance only), and the bias, the buffers, the switches and the sequencer from their schematics, so every figure here is of the extracted core.
+The level shifter and the dead-time generator are simulated from their extracted layouts (capacitance only), and the bias, the buffers, the switches and the sequencer from their schematics, so every transistor figure here is of the extracted core; the rows marked model, RTL or OpenROAD come from the real-number model, the sequencer's Icarus tests and its routed layout, and the on-resistance from the switches' schematics.
 The worst value over the corners, duties and samples is given with the place where it occurred.
-The same figures, to the last digit, came out of `.ci/run` on a clean clone, where `signoff run signoff/samdriv.toml` ended SIGNOFF OPEN: every miss below is in signoff/pending.
+They are the figures of `.ci/run` on a clean clone, where `signoff run signoff/samdriv.toml` ended SIGNOFF OPEN: every miss below is in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The same figures, to the last digit, came out of `.ci/run` on a clean clone, whe
 | Bias start-up | at most 120 ns | 38.8 ns | slow_cold | met |
 | Lone 1 ns pulse at sw (stretch) | at least 0.5 ns | 1.37 ns | fast_cold | met |
 | Coil peak, duty bench | under 1 A | 0.71 A | fast_cold, 50% | met |
-| Coil peak, wake bench | under 1 A | 0.45 A | fast_cold | met |
+| Coil peak, wake bench | under 1 A | 0.46 A | fast_cold | met |
 | sw crossings of 50% per period | exactly 2 | 4 | slow_cold, 10% | missed, pending |
 | Duty bench start, valley change to clock 39 | at most 5 mA | 1.27 mA | slow_hot, 90% | met |
 | Duty bench start, duty change to clock 39 | at most 0.2% | 0.031% | slow_hot, 90% | met |
@@ -99,10 +99,10 @@ The on-resistance of the switch arrays at typical (gate at 0 V or vdrv, 100 mA, 
 
 ### Run time
 
-The whole of `.ci/run` (build, tests, both sign-off runs) took 26 minutes 55 seconds on 8 cores, on a clean clone with an empty HOME, against the aim of 30 minutes, and 27 minutes 11 seconds again after the time-outs were widened. `make signoff` runs both configurations at once: `signoff run signoff/samdriv.toml` with eight runs at a time, whose spec simulations took 26.5 minutes, and `signoff run signoff/core.toml` with two, whose spec simulations took 9.3 minutes beside it; the build and the project's tests take under a minute. The macro's runs start in the order of its rows, with the longest project rows first, so the run ends on the short powerup runs.
-Three earlier clean-clone runs, with the rows in their old order or core.toml at eight runs at a time, took 25 minutes 54 seconds, 27 minutes 0 seconds and 30 minutes 13 seconds; in the slowest of them a duty run's median was 167 s against 146 s, and the last five disable runs ran alone for the final six minutes.
+The whole of `.ci/run` (build, tests, both sign-off runs) took 28 minutes 59 seconds on 8 cores, on a clean clone with an empty HOME, against the aim of 30 minutes. `make signoff` runs both configurations at once: `signoff run signoff/samdriv.toml` with eight runs at a time, whose spec simulations took 25.7 minutes and its three planted faults 3.0 minutes after them, and `signoff run signoff/core.toml` with two, whose spec simulations took 8.3 minutes beside it; the build and the project's tests take about a minute. The macro's runs start in the order of its rows, with the longest project rows first, so the run ends on the short powerup runs.
+The run before it, with the wake bench at a 10 ps step bound, took 33 minutes 49 seconds: its wake runs took 380 to 414 s against 136 to 191 s at 20 ps, and no figure but the wake bench's moved (wake_ns and bias_settle_ns by at most 0.01 ns, the coil peak by at most 3 mA).
 
-Median run times in the 26:55 run, with the cores shared as above: a duty run (13 clocks) 146 s, a steady run (40 clocks) 380 s, a wake run 348 s, a disable run (four transients) 357 s, a pulse run 74 s, a powerup run 26 s and a powerdown run 12 s; in core.toml, a shifter run 19 s and a dead_time run 182 s. The 35 duty runs (15 corner and duty points and 20 mismatch samples) take about 40% of the macro's simulation time. Each bench's time-out in the configurations is at least two and a half times its longest run over those four runs (doc/failures/signoff-bench-time-outs.md).
+Median run times in the 28:59 run, with the cores shared as above: a duty run (13 clocks) 147 s, a steady run (40 clocks) 358 s, a wake run 160 s, a disable run (four transients) 413 s, a pulse run 73 s, a powerup run 27 s, a powerdown run 11 s, a model run 50 s, the agreement run 175 s and the OpenROAD flow 56 s; the sequencer's Icarus tests take under a second. The 35 duty runs (15 corner and duty points and 20 mismatch samples) take about 40% of the macro's simulation time. Each bench's time-out in the configurations is at least two and a half times its longest run (doc/failures/signoff-bench-time-outs.md).
 
 The rising dead time's mismatch row at the fast corners runs 10 samples at fast_hot and 90% duty. An earlier clean-clone `signoff run signoff/samdriv.toml` on the extracted core, with 10 samples at each fast corner and at 50% and 90%, gave 0.299 to 0.304 ns there, 0.414 ns or more at the other three points, and a spread of at most 0.015 ns at each, so the row runs where the dead time is shortest.
 

@@ -111,7 +111,7 @@ The duty bench loads sw with the coil model into 100 nF and a 100 mA sink, start
 | disable_off | en falling inside the correction's hold at 10% duty, to gh within 0.5 V of vin | 1.59 | 2.21 | 3.66 | at most 5 | ns | extracted core | S |
 | coil_peak_disable | Coil peak when en falls inside the correction's hold | | | 0.61 | under 1 | A | extracted core | S |
 | coil_peak_duty | Coil peak in steady state, 10% to 90% duty | 0.25 | 0.65 | 0.71 | under 1 | A | extracted core | S |
-| coil_peak_wake | Coil peak from a discharged output at 10% duty | | 0.40 | 0.45 | under 1 | A | extracted core | S, K |
+| coil_peak_wake | Coil peak from a discharged output at 10% duty | 0.37 | 0.40 | 0.46 | under 1 | A | extracted core | S, K |
 | sw_crossings | 50% crossings of sw in each period | 2 | 2 | 4 | exactly 2 | | extracted core | S |
 | dead_time_rise_mismatch_fast | Rising dead time, 10 mismatch samples, fast_hot, 90% | 0.299 | | 0.304 | 0.2 to 1.5 | ns | extracted core | S |
 | powerup_gh | gh below vin with vdd absent, vdrv past 3.0 V, every start state of the latches | 0.053 | 0.067 | 0.083 | at most 500 | mV | extracted core | S, U |
@@ -127,7 +127,7 @@ The runs are these:
 
 | Run | Command | Record |
 |---|---|---|
-| S | `signoff run signoff/samdriv.toml` on a clean clone | Samdriv, section Results, and "Pulse-width correction in dead_time", section Results |
+| S | `signoff run signoff/samdriv.toml` in `.ci/run` on a clean clone | Samdriv, section Results, and "Pulse-width correction in dead_time", section Results |
 | R | `signoff sim signoff/samdriv.toml ron --corner typical,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2 --out build/ron` | this datasheet |
 | K | `signoff sim signoff/samdriv.toml wake_waves --corner typical --samples 0 --out build/wake_waves` | this datasheet |
 | D | `signoff sim signoff/samdriv.toml powerdown --corner typical,slow_hot,fast_hot --samples 0 --at temp=105 -j 2 --out build/powerdown` | this datasheet |
@@ -140,7 +140,7 @@ The runs are these:
 | Q | `signoff sim signoff/samdriv.toml sequencer --corner typical --samples 0` | this datasheet |
 | F | `signoff sim signoff/samdriv.toml flow --corner typical --samples 0` | this datasheet |
 
-Runs K, D, U, E and W were made on the same design as run S.
+Runs K, D, U, E and W were made on the same design as run S, and run S repeats the figures of runs M, A, Q, F and R to the digits given.
 Run W repeats every duty-bench figure of run S to the digits recorded, and runs D and U repeat its worst values.
 Where a row gives two runs, the figures agree, and the second supplies the values that the first does not record.
 
@@ -241,7 +241,7 @@ The drive power agrees with the duty bench's drive current (6.35 mA at 50% duty)
 
 Start the controller at a duty of 10% or less into a discharged output, and raise the duty as the output comes up.
 A 50% start into an empty 100 nF output drives the coil to about 2 A, twice the specification's 1 A limit on the coil peak.
-From a 10% start the coil peaks at 0.40 A at typical and 0.45 A at most over the corners.
+From a 10% start the coil peaks at 0.40 A at typical and 0.46 A at most over the corners.
 
 When en rises, the bias starts at once and the sequencer holds both switches off until the seventh rising edge of clk, so that the first sw edge comes 151 to 153 ns after en.
 pwm must be running and synchronous to clk by then.
