@@ -312,14 +312,7 @@ proc model::main {arguments} {
     # Transistors and model at 50% duty
     # The duty bench's start is steady by clock 11, so sixteen clocks do;
     # linearity::average refuses a run whose last four clocks still move.
-    set text [spice benches/linearity.sp steady {".param duty=0.5 clocks=16"}]
-    set clocks [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(sw_clock_\d+_v|vin_v)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set clocks $name $value
-        }
-    }
-    set transistors [linearity::average $clocks]
+    set transistors [linearity::average [figures [spice benches/linearity.sp steady {".param duty=0.5 clocks=16"}]]]
     set model [lindex [sweep $parameters 50 50] 1]
     puts [format "model: transistors %.5f V, model %.5f V at 50%% duty" $transistors $model]
     puts [format "error_pct = %.4f" [agreement $model $transistors $vin]]

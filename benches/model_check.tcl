@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Model against the transistors' record
 
-source [file join [file dirname [file normalize [info script]]] linearity.tcl]
+source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval check {
     # Section of doc/linearity.md that holds the transistors' record
@@ -119,7 +119,7 @@ proc check::compare {corner model record} {
 
 # Command line: the record, then one folder of model runs per corner
 # Each folder is signoff sim's spec/model/CORNER, with the bench's
-# command.log; the corner's vin is read from the log's vin line.
+# command.log and edges.log; the corner's vin is read from edges.log.
 proc check::main {arguments} {
     variable section
     variable margin
@@ -136,12 +136,9 @@ proc check::main {arguments} {
         if {![file isfile $log]} {
             error "no $log"
         }
-        set handle [open $log]
-        set text [read $handle]
+        set handle [open [file join $folder edges.log]]
+        set vin [model::figure [model::figures [read $handle]] vin]
         close $handle
-        if {![regexp -line {^vin = (\S+)$} [exec grep -h "^vin = " [file join $folder edges.log]] -> vin]} {
-            error "no vin in $folder/edges.log"
-        }
         if {![dict exists $record $corner]} {
             error "the record has no column $corner"
         }

@@ -60,10 +60,14 @@ module samdriv_model #(
 );
 
   // Switch states against time
-  // Each pwm edge schedules its switch changes under an edge number, so
-  // that a later edge or run falling cancels the ones still waiting.
-  integer edge_number = 0;
-  realtime high_since = 0;
+  // A run edge cancels every change still waiting. A pulse is not cancelled
+  // by its own pwm fall, because the hold keeps the high side on for min_on
+  // once it conducts, and the low side's turn-on after a fall is dropped
+  // once a later rise has turned the low side off.
+  integer run_number = 0;
+  integer rise_number = 0;
+  integer low_off_number = 0;
+  realtime high_from = 0;
 
   initial begin
     high_on = 1'b0;
@@ -72,63 +76,60 @@ module samdriv_model #(
   end
 
   always @(posedge pwm) if (run) begin
-    edge_number = edge_number + 1;
-    turn_on(edge_number);
+    rise_number += 1;
+    turn_on(run_number, rise_number);
   end
 
-  always @(negedge pwm) if (run) begin
-    edge_number = edge_number + 1;
-    turn_off(edge_number);
-  end
+  always @(negedge pwm) if (run) turn_off(run_number, rise_number);
 
   always @(negedge run) begin
-    edge_number = edge_number + 1;
-    disable_both(edge_number);
+    run_number += 1;
+    disable_both(run_number);
   end
 
   always @(posedge run) begin
-    edge_number = edge_number + 1;
-    if (!pwm) low_side_on(edge_number);
+    run_number += 1;
+    if (!pwm) low_side_on(run_number, rise_number);
   end
 
   always @(high_on or low_on) sw = high_on ? vin - iload * ron_hs : low_on ? -iload * ron_ls : sw;
 
-  task automatic low_side_on(input integer number);
-    fork
-      begin
-        #(dead_fall * 1e9);
-        if (number == edge_number && run && !high_on) low_on = 1'b1;
-      end
-    join_none
-  endtask
-
-  task automatic turn_on(input integer number);
+  task automatic turn_on(input integer number, input integer rise);
+    high_from = $realtime + (ls_off_delay + dead_rise) * 1e9;
     fork
       begin
         #(ls_off_delay * 1e9);
-        low_on = 1'b0;
+        if (number == run_number) begin
+          low_on = 1'b0;
+          low_off_number = rise;
+        end
         #(dead_rise * 1e9);
-        if (number == edge_number && run) begin
-          high_on = 1'b1;
-          high_since = $realtime;
+        if (number == run_number) high_on = 1'b1;
+      end
+    join_none
+  endtask
+
+  task automatic turn_off(input integer number, input integer rise);
+    realtime off_at;
+    off_at = $realtime + hs_off_delay * 1e9;
+    if (off_at < high_from + min_on * 1e9) off_at = high_from + min_on * 1e9;
+    off_at -= $realtime;
+    fork
+      begin
+        #(off_at);
+        if (number == run_number) begin
+          high_on = 1'b0;
+          low_side_on(number, rise);
         end
       end
     join_none
   endtask
 
-  // Hold the high side for at least min_on once it conducts
-  task automatic turn_off(input integer number);
+  task automatic low_side_on(input integer number, input integer rise);
     fork
       begin
-        realtime held;
-        #(hs_off_delay * 1e9);
-        held = high_since + min_on * 1e9 - $realtime;
-        if (high_on && held > 0) #(held);
-        if (number == edge_number && run) begin
-          high_on = 1'b0;
-          #(dead_fall * 1e9);
-          if (number == edge_number && run) low_on = 1'b1;
-        end
+        #(dead_fall * 1e9);
+        if (number == run_number && low_off_number <= rise && !high_on) low_on = 1'b1;
       end
     join_none
   endtask
