@@ -100,7 +100,7 @@ The on-resistance of the switch arrays at typical (gate at 0 V or vdrv, 100 mA, 
 ### Run time
 
 The whole of `.ci/run` (build, tests, both sign-off runs) took 28 minutes 59 seconds on 8 cores, on a clean clone with an empty HOME, against the aim of 30 minutes. `make signoff` runs both configurations at once: `signoff run signoff/samdriv.toml` with eight runs at a time, whose spec simulations took 25.7 minutes and its three planted faults 3.0 minutes after them, and `signoff run signoff/core.toml` with two, whose spec simulations took 8.3 minutes beside it; the build and the project's tests take about a minute. The macro's runs start in the order of its rows, with the longest project rows first, so the run ends on the short powerup runs.
-The run before it, with the wake bench at a 10 ps step bound, took 33 minutes 49 seconds: its wake runs took 380 to 414 s against 136 to 191 s at 20 ps, and no figure but the wake bench's moved (wake_ns and bias_settle_ns by at most 0.01 ns, the coil peak by at most 3 mA).
+The final commit, which changes only the model's switch states in time and how the model bench reads its figures, took 31 minutes 57 seconds on a slower spell of the machine (a duty run's median 171 s against 147 s, the same spec simulations 28.5 minutes), with the same figures. The run before the 28:59 one, with the wake bench at a 10 ps step bound, took 33 minutes 49 seconds: its wake runs took 380 to 414 s against 136 to 191 s at 20 ps, and no figure but the wake bench's moved (wake_ns and bias_settle_ns by at most 0.01 ns, the coil peak by at most 3 mA).
 
 Median run times in the 28:59 run, with the cores shared as above: a duty run (13 clocks) 147 s, a steady run (40 clocks) 358 s, a wake run 160 s, a disable run (four transients) 413 s, a pulse run 73 s, a powerup run 27 s, a powerdown run 11 s, a model run 50 s, the agreement run 175 s and the OpenROAD flow 56 s; the sequencer's Icarus tests take under a second. The 35 duty runs (15 corner and duty points and 20 mismatch samples) take about 40% of the macro's simulation time. Each bench's time-out in the configurations is at least two and a half times its longest run (doc/failures/signoff-bench-time-outs.md).
 
