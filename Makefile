@@ -146,6 +146,7 @@ unit: views
 	tclsh tests/measure.test
 	tclsh tests/linearity.test
 	tclsh tests/model.test
+	tclsh tests/wake.test
 	tclsh tests/datasheet.test
 	tclsh flow/reports.test
 

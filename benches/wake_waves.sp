@@ -2,6 +2,7 @@ Samdriv wake-up waveforms
 
 * The wake-up bench, writing en, run, sw and the coil current into the
 * run's folder (wake.txt) for the datasheet's plot
+.param duty=0.1 start_out=0 pwm_phase=0.5 tstop=320n
 .include benches/wake.inc
 
 .control
