@@ -370,3 +370,9 @@ of a trial sense inverter, mirror and comparator.
      - The sw sense is switched off with the macro.
      - power_down row, with a third case of the powerdown bench at the
        sense trip
+   * - P7
+     - Enable into a charged output, pwm high: the sw sense, reset to 0 V
+       while idle, misses sw's rise; the hold stays closed.
+     - serious
+     - Reset with ls_on alone, preset high while idle, restore from gh.
+     - wake_charged rows

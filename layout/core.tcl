@@ -639,7 +639,7 @@ set mirror_plan {
 # Devices on the timer capacitor and the sw divider, in the last rows
 # right above their MIMs, so that both nodes stay short
 set sense_plan {
-    {mvn vdrv {MPclra MPclrb MPclr MPzra MPzrb MPswb MPct MCS MPcmp MPovb}}
+    {mvn vdrv {MPclra MPclrb MPclr MPzra MPzrb MPswb MPct MCS MPcmp MPovb MPswp MPswg}}
     {mvp vss {MNclra MNclrb MNclr MNzra MNzrb MNswb MNswr MDS MNcmp MNovb}}
 }
 
@@ -842,7 +842,7 @@ mim_row [places $mim_timer $xouter] {}
 
 # Label the probed inner nets on a spine via each, so that the extracted
 # netlist keeps the names that the edge bench reads even where LVS fails
-foreach net {h_reqb t_holdb l_reqb l_reqbd} {
+foreach net {h_reqb t_holdb l_reqb l_reqbd t_swx t_done t_doneb t_rel t_relb t_ct} {
     set crossing [lsearch -inline -index 0 $crossings $net]
     if {$crossing eq ""} {error "probe $net has no spine"}
     lassign $crossing net side x y

@@ -63,7 +63,8 @@ module samdriv_model #(
   // A run edge cancels every change still waiting. A pulse is not cancelled
   // by its own pwm fall, because the hold keeps the high side on for min_on
   // once it conducts, and the low side's turn-on after a fall is dropped
-  // once a later rise has turned the low side off.
+  // once a later rise has turned the low side off. A pwm that is already
+  // high when run rises starts a pulse, as a rise would.
   integer run_number = 0;
   integer rise_number = 0;
   integer low_off_number = 0;
@@ -89,7 +90,12 @@ module samdriv_model #(
 
   always @(posedge run) begin
     run_number += 1;
-    if (!pwm) low_side_on(run_number, rise_number);
+    if (pwm) begin
+      rise_number += 1;
+      turn_on(run_number, rise_number);
+    end else begin
+      low_side_on(run_number, rise_number);
+    end
   end
 
   always @(high_on or low_on) sw = high_on ? vin - iload * ron_hs : low_on ? -iload * ron_ls : sw;

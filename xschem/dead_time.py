@@ -20,8 +20,9 @@ CHARGE_UNITS = 3
 LAG_N = 0.8
 DISCHARGE_UNITS = 7
 TIMER_W, TIMER_L = 5, 5
-SENSE_W, SENSE_L = 8.3, 8.3
+SENSE_W, SENSE_L = 8.8, 8.8
 DIVIDER_W, DIVIDER_L = 2, 2
+PULL_W, PULL_L = 0.42, 4
 
 ROW = 140
 COLUMN = 220
@@ -264,16 +265,31 @@ def timer(sh, y):
     x = d.inverter(x, y, "ghs", "gh", "t_ghon", 6, 2, "6 um against MNghs: trip near vdrv/2, where the high side "
                    "conducts", "2 um")
 
-    # Sense sw through a MIM divider of about 0.7, reset to zero while
-    # cleared, so that a plain inverter trips near 0.65 vin and no device
-    # sits at its trip with both channels off.
+    # Sense sw through a MIM divider of about 0.7, so that a plain inverter
+    # trips near 0.65 vin. The divider holds no DC level of its own, so it
+    # is set wherever sw is known: reset low while ls_on is high, with sw at
+    # pgnd, and preset high with both channels off, when sw sits at the
+    # output's voltage and the first pulse after release needs no charge.
+    # While the high side conducts a weak pull-up restores it high, so that
+    # a sense that missed its trip still ends the charge and the hold.
     x = d.passive(x, y + 100, "mim", "CSW", "t_swx", "sw", SENSE_W, SENSE_L,
-                  "MIM %s x %s um, about 140 fF from sw, bottom plate on sw" % (fmt(SENSE_W), fmt(SENSE_L)))
+                  "MIM %s x %s um, about 155 fF from sw, bottom plate on sw; sized with the pull-ups' wiring on t_swx" % (fmt(SENSE_W), fmt(SENSE_L)))
     x = d.passive(x, y + 100, "mim", "CSG", "t_swx", "vss", DIVIDER_W, DIVIDER_L,
                   "MIM %s x %s um, with the inverter's gate and the wiring of t_swx it sets the 0.7 ratio" % (fmt(DIVIDER_W), fmt(DIVIDER_L)))
-    d.draw(("n", "MNswr", "t_clear", 1, 0.5, "resets the divider while sw is held low"), x, y, "t_swx", "vss")
+    d.draw(("n", "MNswr", "ls_on", 1, 0.5, "resets the divider while ls_on is high, with sw at pgnd"), x, y, "t_swx", "vss")
     sh.label(x + 20, y, "t_swx")
     sh.label(x + 20, y + ROW, "vss")
+    x += COLUMN + GAP
+    d.draw(("p", "MPswp", "t_live", 0.42, 0.5, "presets the divider high with both channels off; minimum, no timing edge"),
+           x, y, "vdrv", "t_swx")
+    sh.label(x + 20, y, "vdrv")
+    sh.label(x + 20, y + ROW, "t_swx")
+    x += COLUMN + GAP
+    d.draw(("p", "MPswg", "gh", PULL_W, PULL_L, "%s x %s um, 5 to 14 uA: restores a missed trip within 65 ns, and "
+            "moves t_swx by under 15 mV in the 0.5 ns that the release waits for sw at slow_hot and 10%%"
+            % (fmt(PULL_W), fmt(PULL_L))), x, y, "vdrv", "t_swx")
+    sh.label(x + 20, y, "vdrv")
+    sh.label(x + 20, y + ROW, "t_swx")
     x += COLUMN + GAP
     x = d.inverter(x, y, "swb", "t_swx", "t_swb", 8, 8, "8 um against MNswb: trip near 0.45 vdrv, so 0.65 vin at sw",
                    "8 um: the sense edge")

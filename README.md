@@ -140,7 +140,9 @@ Longer runs are make targets whose results are kept in doc/:
 |---|---|---|
 | duty | benches/duty.sp | duty error (magnitude and sign), delays, dead times, drive current, valley, crossings and coil peak over clocks 11 and 12, from a start that is steady at every duty |
 | steady | benches/steady.sp | the duty bench run to 40 clocks, clocks 11 and 12 against 38 and 39 |
-| wake | benches/wake.sp | en to first sw edge, bias settling and coil peak, with the sequencer at transistor level |
+| wake | benches/wake.sp | en to the first sw pulse that follows pwm, the high side's longest on-time, bias settling and coil peak, with the sequencer at transistor level |
+| wake_charged | benches/wake_charged.sp | the wake bench into an output charged to the duty bench's 50% level, with pwm rising at the clk edge that releases run |
+| sense_start | benches/sense_start.sp | the duty bench from an operating point with the sw sense missed and the correction's hold closed, run by hand |
 | powerdown | benches/powerdown.sp | supply current with en low at 105 C, output at 0 V, at vin and at the sw sense trip |
 | powerup | benches/powerup.sp | vin and vdrv ramped with vdd at 0 V, the latches started in each of their four states, then vdd ramped with en low |
 | disable | benches/disable.sp | en falling inside the correction's hold at 10% duty, to the high side off |
@@ -156,7 +158,7 @@ Longer runs are make targets whose results are kept in doc/:
 | shifter | benches/shifter.sp | the level shifter's delay per edge, for signoff/core.toml |
 | dead_time | benches/dead_time.sp | the dead-time generator's turn-off and turn-on edges in the macro, for signoff/core.toml |
 
-benches/measure.inc holds the duty measurements, and tests/measure.test runs them on the synthetic waveforms in tests/cases/. benches/linearity.tcl computes the endpoint and best-fit nonlinearity, tested by tests/linearity.test. benches/model.tcl derives the model's parameters, runs the model and computes the agreement, tested by tests/model.test; flow/reports.tcl reads the flow's slack and routing reports, tested by flow/reports.test. benches/blocks/ has a bench for each block, which benches/blocks.toml runs at any corner or crossing, for example `signoff sim benches/blocks.toml bias --corner slow_hot --samples 0`.
+benches/measure.inc holds the duty measurements, and tests/measure.test runs them on the synthetic waveforms in tests/cases/. benches/linearity.tcl computes the endpoint and best-fit nonlinearity, tested by tests/linearity.test. benches/wake.tcl reads the wake benches' waveforms for the first sw pulse whose edges both follow pwm's within 5 ns and for the high side's on-times, tested by tests/wake.test. benches/model.tcl derives the model's parameters, runs the model and computes the agreement, tested by tests/model.test; flow/reports.tcl reads the flow's slack and routing reports, tested by flow/reports.test. benches/blocks/ has a bench for each block, which benches/blocks.toml runs at any corner or crossing, for example `signoff sim benches/blocks.toml bias --corner slow_hot --samples 0`.
 
 ## Drawn core
 

@@ -24,8 +24,14 @@ Each sw pulse is stretched by that amount plus a fixed part (the 80 mV step, the
 Two lag inverters in the low side's turn-off path offset the fixed part, so the duty error stays centred.
 
 When en falls, run falls and both requests go off, so both complement rails rise (t_live falls).
-The clear, the release and the reset of the sw sense then follow through plain gates that need no bias, and MO9h pulls hs_on low directly, so the high side turns off within the turn-off path's delay even while the correction holds.
+The clear and the release then follow through plain gates that need no bias, and MO9h pulls hs_on low directly, so the high side turns off within the turn-off path's delay even while the correction holds.
 The same device keeps hs_on low while vdrv ramps with both channels off, before the hold's gates can drive its cut device.
+
+The sw sense divider has no DC path, so it is set wherever sw is known.
+MNswr resets it to 0 V while ls_on is high, with sw at pgnd.
+With both channels off sw sits at the output's voltage, and MPswp presets the divider to vdrv instead, so the sense reads sw as high when run rises.
+If pwm is high at the release, the done latch is then set, the charge does not run, and the first pulse is released once its request goes off and the high side conducts, whatever the output's voltage.
+MPswg, a weak PMOS with its gate on gh, pulls the divider up while the high side conducts, so a sense that has missed sw's rise in any other way still trips and ends the charge and the hold.
 
 ## Circuit
 
@@ -34,7 +40,7 @@ The same device keeps hs_on low while vdrv ramps with both channels off, before 
 | both-off detect | NAND of hs_n and ls_n (t_live, t_idle) | both complement rails are high only with both requests off |
 | gl sense | inverter, 4 um P against 8 um N | trip near 0.9 V, where the low side stops conducting |
 | gh sense | inverter, 6 um P against 2 um N (t_ghon) | high once gh is below about vdrv/2, where the high side conducts |
-| sw sense | MIM divider of about 0.7 (CSW from sw, CSG to vss) into a plain inverter | reset to 0 V while cleared, so nothing sits at its trip with both channels off |
+| sw sense | MIM divider of about 0.7 (CSW from sw, CSG to vss) into a plain inverter | reset to 0 V by MNswr while ls_on is high, preset to vdrv by MPswp with both channels off, so nothing sits at its trip then, and pulled up by MPswg (0.42/4 um, 5 to 14 uA) while gh is low |
 | done latch | NAND latch, set by sw high with gl low, reset by the clear | keeps the charge ended once sw falls again |
 | local mirrors | one W4 L2 device at vbn (MBN, two units of the bias's diode) into a W4 L2 diode (MPD), copied (MBP) into a W2 L2 diode (MND) | the bias sees one device only |
 | charge | three W4 L2 units at MPD's gate, switch MCS, steering MCD into the diode MNsink | the units' drains stay near C_T between charges |
@@ -42,7 +48,7 @@ The same device keeps hs_on low while vdrv ramps with both channels off, before 
 | C_T | cap_mim_m3_1, 5 x 5 um | about 50 fF, plus the comparator's gate |
 | clear switch | PMOS alone, 4 x 1 um, closed from the release to the end of the clear | its turn-off step makes every discharge cross the trip from above |
 | comparator | unstarved inverter with a header | off with both channels off, when MNcmo holds its output and C_T low |
-| overflow | inverter with a trip near 0.7 vdrv on C_T | releases the hold if sw never reaches its trip with the high side on |
+| overflow | inverter with a trip near 0.7 vdrv on C_T, 2 um P against a 0.42/4 um N | releases the hold when C_T stays above its trip, which a charge that sw's sense never ends reaches within a 90% on-time; at 10% and 50% duty the discharge pulls C_T back before it acts, and MPswg's restore of the sense ends such a hold |
 | clear | NOR of ls_on and t_idle (t_clearb), 24 um pull-ups with the ls_on device next to the output, 12 um pull-down from ls_on | t_clearb rises 0.15 to 0.28 ns after ls_on falls and closes the hold |
 | hold | NAND of t_clearb, t_relb and t_relset into MO7h | MO7h cuts the pull-downs of hs_on at their source, MO8h (8 um, beside MO1h) turns hs_on on without the request, MK1h and MK2h keep it high, MK3h keeps a low hs_on low, MO9h (gate t_idle) pulls hs_on low past the cut with both channels off |
 | release | t_relset, a NAND of t_cmp, h_reqb, t_swdone and t_ghon with an overflow pull-down | MPrlsc and MPrlsd are 8 um, so that t_relset rises within a 90% clear |
@@ -98,4 +104,4 @@ On the extracted core of the final design its endpoint figure is 1.22 to 1.97% a
 
 - At low duty the high side's request can go off before the charge starts, so the release waits for sw and, since dead_time senses gh, for the high side to conduct, and every pulse comes out the same width, whatever the pwm width. On the schematic this happened at slow_hot and 10% to 12% duty, with pulses of about 2.4 ns. On the extracted core, before the gh sense, the averaged output was flat from 10% to 12% at typical, slow_cold and fast_hot and from 10% to 15% at slow_hot, and on the final design it is flat from 10% to 13% at slow_hot (see "Averaged output against duty"). The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path. In a trial on the schematic of an earlier state, a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
 - A lone 1 ns pwm pulse is held to 1.37 ns at sw at fast_cold, 1.74 ns at typical, 1.77 ns at fast_hot, 1.81 ns at slow_cold and 2.33 ns at slow_hot (pulse bench on the extracted core, the signoff run above).
-- The sw sense divider is reset only while cleared. After a bench's operating point it can start at 0 V with sw high, and the first pulse is then released by the overflow detector.
+- The sw sense divider holds no DC level of its own, and every hold ends on its trip. It is preset high with both channels off, so an enable into any output voltage gives a first pulse that follows pwm. After a bench's operating point it can still start at 0 V with sw high; MPswg then restores it within tens of nanoseconds (benches/sense_start.sp), and the high side stays on until it does. The same happens when the low side saturates under a reverse coil current of about 1 A or more, as after an enable at 50% duty into an output at vin, because the divider's reset then ends with sw near 2.5 V and not at pgnd.

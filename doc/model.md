@@ -80,6 +80,6 @@ The results are recorded in that document, section "Model against the transistor
 ## Limits of the model
 
 - At slow_cold and 10% the model's valley is -33 mA against the transistors' -42 mA, so its node does not reach vin/2 before the high side turns on, and the four crossings of sw that the transistors show there do not appear.
-- The switch states that the ports high_on and low_on give in time use the edge delays alone (ls_off_delay, dead_rise, hs_off_delay, min_on, dead_fall), with a pulse shorter than the turn-on path held for min_on as the hold does, and both switches off disable_delay after run falls; the stretch and the node's swing act only in the steady periods of the sweep.
+- The switch states that the ports high_on and low_on give in time use the edge delays alone (ls_off_delay, dead_rise, hs_off_delay, min_on, dead_fall), with a pulse shorter than the turn-on path held for min_on as the hold does, a pulse started when run rises while pwm is high, and both switches off disable_delay after run falls; the stretch and the node's swing act only in the steady periods of the sweep.
 - The gate points of 1.0 V stand for the switches' conduction, which the design review found true within 0.03 ns.
 - ls_off and dead_rise are taken at two currents and interpolated; min_on at two node voltages.
