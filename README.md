@@ -51,32 +51,35 @@ They are the figures of `.ci/run` on a clean clone, where `signoff run signoff/s
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Duty error, typical | at most 3% | 0.60% | typical, 90% | met |
-| Duty error, every corner | at most 3% | 3.71% | slow_hot, 10% | missed, pending |
-| Duty error, 10 mismatch samples | at most 3% | 0.85% | typical, 50% | met |
+| Duty error, typical | at most 3% | 0.63% | typical, 90% | met |
+| Duty error, every corner | at most 3% | 3.72% | slow_hot, 10% | missed, pending |
+| Duty error, 10 mismatch samples | at most 3% | 0.78% | typical, 50% | met |
 | Delay, rising edge | at most 5 ns (stretch 3 ns) | 3.48 ns | slow_hot, 90% | met, stretch missed |
 | Delay, falling edge | at most 5 ns (stretch 3 ns) | 4.13 ns | slow_hot, 10% | met, stretch missed |
-| Dead time, rising | 0.2 to 1.5 ns | 0.300 to 0.803 ns | fast_hot, 90% (least) | met |
-| Dead time, falling | 0.2 to 1.5 ns | 0.406 to 1.059 ns | fast_hot, 10% (least) | met |
-| Dead time, 10 mismatch samples | 0.2 to 1.5 ns | 0.556 rising, 0.750 falling | typical, 50% | met |
-| Dead time rising, 10 mismatch samples at fast_hot, 90% | 0.2 to 1.5 ns | 0.299 ns | fast_hot, 90% | met |
-| Gate-drive current, 50% duty | at most 14 mA | 6.35 mA | typical | met |
+| Dead time, rising | 0.2 to 1.5 ns | 0.300 to 0.804 ns | fast_hot, 90% (least) | met |
+| Dead time, falling | 0.2 to 1.5 ns | 0.409 to 1.061 ns | fast_hot, 10% (least) | met |
+| Dead time, 10 mismatch samples | 0.2 to 1.5 ns | 0.549 rising, 0.740 falling | typical, 50% | met |
+| Dead time rising, 10 mismatch samples at fast_hot, 90% | 0.2 to 1.5 ns | 0.2985 ns | fast_hot, 90% | met |
+| Gate-drive current, 50% duty | at most 14 mA | 6.33 mA | typical | met |
 | Power-down current, 105 C | at most 20 uA | 0.96 uA | fast_hot | met |
-| Wake-up, en to first sw edge | at most 200 ns | 153 ns | slow_hot | met |
+| Wake-up, en to the first sw pulse that follows pwm | at most 200 ns | 153 ns | slow_hot | met |
+| Wake-up into an output charged to the 50% level, 10% and 50% duty | at most 200 ns | 162 ns | slow_hot, 50% | met |
+| High-side on-time after that wake-up, 10% duty | at most 7 ns | 2.12 ns | slow_hot | met |
+| High-side on-time after that wake-up, 50% duty | at most 15 ns | 9.77 ns | fast_cold | met |
 | Bias start-up | at most 120 ns | 38.8 ns | slow_cold | met |
 | Lone 1 ns pulse at sw (stretch) | at least 0.5 ns | 1.37 ns | fast_cold | met |
 | Coil peak, duty bench | under 1 A | 0.71 A | fast_cold, 50% | met |
 | Coil peak, wake bench | under 1 A | 0.46 A | fast_cold | met |
 | sw crossings of 50% per period | exactly 2 | 4 | slow_cold, 10% | missed, pending |
-| Duty bench start, valley change to clock 39 | at most 5 mA | 1.27 mA | slow_hot, 90% | met |
-| Duty bench start, duty change to clock 39 | at most 0.2% | 0.031% | slow_hot, 90% | met |
+| Duty bench start, valley change to clock 39 | at most 5 mA | 0.60 mA | slow_hot, 10% | met |
+| Duty bench start, duty change to clock 39 | at most 0.2% | 0.111% | slow_hot, 20% | met |
 | Power-up, gh from vin and gl, vdd absent | at most 0.5 V | 83 uV and 16 uV | slow_hot, fast_hot | met |
-| Power-up, coil current | at most 10 mA | 1.74 mA | fast_cold | met |
+| Power-up, coil current | at most 10 mA | 1.81 mA | fast_cold | met |
 | Power-up, rails and side latches from off | at most 0.5 V | 7.9 uV | fast_hot | met |
-| Disable inside the hold, en to high side off | at most 5 ns | 3.66 ns | slow_hot | met |
+| Disable inside the hold, en to high side off | at most 5 ns | 3.64 ns | slow_hot | met |
 | Disable inside the hold, coil peak | under 1 A | 0.61 A | fast_hot | met |
-| Averaged output nonlinearity (model) | at most 1% of vin | 5.29% | slow_hot, 15% | missed, pending |
-| Model against transistors, 50% duty | at most 2% of vin | 0.06% | typical | met |
+| Averaged output nonlinearity (model) | at most 1% of vin | 5.38% | slow_hot | missed, pending |
+| Model against transistors, 50% duty | at most 2% of vin | 0.057% | typical | met |
 | Switch on-resistance, high and low side (schematic) | at most 0.7 ohm | 0.689 and 0.697 ohm | typical | met |
 | Sequencer testbench, failed checks (Icarus, RTL) | 0 | 0 of 1277 | | met |
 | Sequencer reset test, unknown outputs (Icarus, RTL) | 0 | 0 of 111 samples | | met |
@@ -85,24 +88,23 @@ They are the figures of `.ci/run` on a clean clone, where `signoff run signoff/s
 
 Of the four planted faults, the bias start-up left ungated fails power_down, the sequencer releasing on the sixth edge fails sequencer_bench, and a MIM of the drawn core left open fails LVS in signoff/core.toml. The dead-time capacitor typed four times too large moves the model's rising dead time from 0.57 to 0.65 ns at typical, but the nonlinearity row already fails without it, so it cannot be caught and stands in signoff/pending.
 
-At slow_hot and 10% duty the high side's request goes off before the high side conducts, so the correction's hold waits for gh, and the sw pulse is set by the high side's turn-on and the release chain rather than by pwm; the duty error there is +3.71%. Before dead_time sensed gh, the release followed a swing of sw from the coil's reversal that passes the sw trip before the high side turns on, the averaged sw then rose with the coil current, and the coil and the 100 nF output rang at their resonance without decay (doc/failures/dead_time-low-duty-output-ringing.md). On the schematic before the gh sense, slow_hot and 10% gave -1.04% and two crossings.
+At slow_hot and 10% duty the high side's request goes off before the high side conducts, so the correction's hold waits for gh, and the sw pulse is set by the high side's turn-on and the release chain rather than by pwm; the duty error there is +3.72%. Before dead_time sensed gh, the release followed a swing of sw from the coil's reversal that passes the sw trip before the high side turns on, the averaged sw then rose with the coil current, and the coil and the 100 nF output rang at their resonance without decay (doc/failures/dead_time-low-duty-output-ringing.md). On the schematic before the gh sense, slow_hot and 10% gave -1.04% and two crossings.
 
-The nonlinearity row is judged on the real-number model (doc/model.md), which the model bench runs from 10% to 90% duty in 1% steps with parameters from benches/model_edges.sp at each corner. It gives 0.82% of vin at typical, 1.37% at slow_cold, 5.29% at slow_hot, 0.73% at fast_cold and 1.69% at fast_hot, so the row misses at three corners. The transistors' own averages are recorded in "Averaged output against duty" (doc/linearity.md, `make linearity`): 1.23%, 1.97%, 4.09%, 1.22% and 1.92% on the extracted core of the final design. `make model-check` sets the model beside that record; the model meets the transistors' 10% and 90% points within 0.84% of vin at every corner, and from 30% to 80% agrees within 0.41%. Both are flat at the low end at slow_hot, where the sw pulse is set by the high side's turn-on and the correction's hold rather than by pwm; at typical and slow_cold the transistors stay flat to 12% while the model leaves the hold at 11%. On the schematic of the design before its resizing for the drawn core the transistors gave 0.33 to 0.51% at four corners and 2.35% at slow_hot. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed the row.
+The nonlinearity row is judged on the real-number model (doc/model.md), which the model bench runs from 10% to 90% duty in 1% steps with parameters from benches/model_edges.sp at each corner. It gives 0.84% of vin at typical, 1.43% at slow_cold, 5.38% at slow_hot, 0.72% at fast_cold and 1.71% at fast_hot, so the row misses at three corners. The transistors' own averages are recorded in "Averaged output against duty" (doc/linearity.md, `make linearity`): 1.23%, 1.97%, 4.09%, 1.22% and 1.92% on the extracted core of the design before the sw sense's preset and restore (see "Pulse-width correction in dead_time"), which `make linearity` has not been rerun on. `make model-check` set the model of that design beside that record; the model meets the transistors' 10% and 90% points within 0.84% of vin at every corner, and from 30% to 80% agrees within 0.41%. Both are flat at the low end at slow_hot, where the sw pulse is set by the high side's turn-on and the correction's hold rather than by pwm; at typical and slow_cold the transistors stay flat to 12% while the model leaves the hold at 11%. On the schematic of the design before its resizing for the drawn core the transistors gave 0.33 to 0.51% at four corners and 2.35% at slow_hot. Five recorded attempts (doc/attempts/nonlinearity-*.md) have not closed the row.
 
 The drawn core (`signoff run signoff/core.toml`) ends SIGNOFF PASS: DRC and LVS pass for both cells, its extraction runs, the level shifter's four delay rows and the dead-time generator's four turn-off and two turn-on rows are met at every corner on the extracted netlists, and the planted fault (a MIM of dead_time left open) is caught by LVS (see "Drawn core").
 
 signoff/pending lists every item that is still open, each with its best figure and its reason.
 
-sw swings below pgnd and above vin in the dead times, through the switches' body diodes. On the extracted core (benches/waves.sp at the five corners and 10%, 50% and 90% duty) it reaches -1.09 to -1.81 V in the falling dead time, and at 50% and 90% duty it overshoots vin by 1.22 to 1.83 V in the rising one; at 10% the node reaches only 2.1 to 2.9 V before the high side turns on.
+sw swings below pgnd and above vin in the dead times, through the switches' body diodes. On the extracted core of the design before the sw sense's preset and restore (benches/waves.sp at the five corners and 10%, 50% and 90% duty, not rerun since) it reaches -1.09 to -1.81 V in the falling dead time, and at 50% and 90% duty it overshoots vin by 1.22 to 1.83 V in the rising one; at 10% the node reaches only 2.1 to 2.9 V before the high side turns on.
 
 The on-resistance of the switch arrays at typical (gate at 0 V or vdrv, 100 mA, 25 C) is 0.689 ohm for switch_hs and 0.697 ohm for switch_ls on the schematic (benches/ron.sp); the datasheet gives every corner.
 
 ### Run time
 
-The whole of `.ci/run` (build, tests, both sign-off runs) took 28 minutes 59 seconds on 8 cores, on a clean clone with an empty HOME, against the aim of 30 minutes. `make signoff` runs both configurations at once: `signoff run signoff/samdriv.toml` with eight runs at a time, whose spec simulations took 25.7 minutes and its three planted faults 3.0 minutes after them, and `signoff run signoff/core.toml` with two, whose spec simulations took 8.3 minutes beside it; the build and the project's tests take about a minute. The macro's runs start in the order of its rows, with the longest project rows first, so the run ends on the short powerup runs.
-The final commit, which changes only the model's switch states in time and how the model bench reads its figures, took 31 minutes 57 seconds on a slower spell of the machine (a duty run's median 171 s against 147 s, the same spec simulations 28.5 minutes), with the same figures. The run before the 28:59 one, with the wake bench at a 10 ps step bound, took 33 minutes 49 seconds: its wake runs took 380 to 414 s against 136 to 191 s at 20 ps, and no figure but the wake bench's moved (wake_ns and bias_settle_ns by at most 0.01 ns, the coil peak by at most 3 mA).
+The whole of `.ci/run` (build, tests, both sign-off runs) took 34 minutes 45 seconds on 8 cores, on a clean clone with an empty HOME, and 254.5 CPU-minutes (253.1 user, 1.4 sys). Both are over the aims of 30 minutes and 200 CPU-minutes; the ten wake_charged runs added about 27 CPU-minutes to a run that was already above 200 (the last run before them, 28 minutes 59 seconds, recorded no CPU time). `make signoff` runs both configurations at once: `signoff run signoff/samdriv.toml` with eight runs at a time, whose spec simulations took 31.3 minutes and its three planted faults 3.2 minutes after them, and `signoff run signoff/core.toml` with two, whose spec simulations took 9.4 minutes beside it; the build and the project's tests take about a minute. The macro's runs start in the order of its rows, with the longest project rows first, so the run ends on the short powerup runs.
 
-Median run times in the 28:59 run, with the cores shared as above: a duty run (13 clocks) 147 s, a steady run (40 clocks) 358 s, a wake run 160 s, a disable run (four transients) 413 s, a pulse run 73 s, a powerup run 27 s, a powerdown run 11 s, a model run 50 s, the agreement run 175 s and the OpenROAD flow 56 s; the sequencer's Icarus tests take under a second. The 35 duty runs (15 corner and duty points and 20 mismatch samples) take about 40% of the macro's simulation time. Each bench's time-out in the configurations is at least two and a half times its longest run (doc/failures/signoff-bench-time-outs.md).
+Median run times in that run, with the cores shared as above (from each run's deck to its log): a duty run (13 clocks) 157 s, a steady run (40 clocks) 396 s, a wake run 194 s, a wake_charged run 162 s, a disable run (four transients) 381 s, a pulse run 85 s, a powerup run 28 s, a powerdown run 13 s, a model run 63 s, the agreement run 216 s and the OpenROAD flow 60 s; the sequencer's Icarus tests take under a second. The 35 duty runs (15 corner and duty points and 20 mismatch samples) take 93 of the macro's 248 simulation CPU-minutes. Each bench's time-out in the configurations is at least two and a half times its longest run in an earlier run (doc/failures/signoff-bench-time-outs.md); the longest wake_charged run took 181 s against its 18 minutes.
 
 The rising dead time's mismatch row at the fast corners runs 10 samples at fast_hot and 90% duty. An earlier clean-clone `signoff run signoff/samdriv.toml` on the extracted core, with 10 samples at each fast corner and at 50% and 90%, gave 0.299 to 0.304 ns there, 0.414 ns or more at the other three points, and a spread of at most 0.015 ns at each, so the row runs where the dead time is shortest.
 
@@ -167,7 +169,7 @@ The level shifter and the dead-time generator are drawn by one Magic Tcl script,
 | Cell | Size | Area | Devices (LVS) | Wiring (extracted) |
 |---|---|---|---|---|
 | level_shifter | 98.8 x 144.3 um | 14,252 um2 | 44 | 676 fF |
-| dead_time | 203.1 x 336.2 um | 68,275 um2 | 191 | 3.02 pF |
+| dead_time | 203.1 x 338.5 um | 68,742 um2 | 193 | 3.06 pF |
 
 Sizes come from the GDS that `make layout` writes; the device counts (after LVS merges parallel devices and drops dummies) and the wiring come from `signoff run signoff/core.toml`.
 

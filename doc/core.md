@@ -11,9 +11,9 @@ The picture is drawn from the two GDS files by layout/plot.py. You can redraw it
 | Cell | Size | Area | Devices | Wiring (extracted) |
 |---|---|---|---|---|
 | level_shifter | 98.8 x 144.3 um | 14,252 um2 | 44 | 676 fF |
-| dead_time | 203.1 x 336.2 um | 68,275 um2 | 191 | 3,024 fF |
+| dead_time | 203.1 x 338.5 um | 68,742 um2 | 193 | 3,063 fF |
 
-The level shifter is described in the Layout section of "Level shifter". dead_time has the ports of its schematic, each labelled on its metal3 spine in the top cell. The inner nets that the dead-time bench probes (h_reqb, t_holdb, l_reqb, l_reqbd) are labelled the same way, so the extracted netlist keeps their names even where LVS fails. They are no ports.
+The level shifter is described in the Layout section of "Level shifter". dead_time has the ports of its schematic, each labelled on its metal3 spine in the top cell. The inner nets that the dead-time bench probes (h_reqb, t_holdb, l_reqb, l_reqbd) and those that benches/sense_start.sp sets through its operating point (t_swx, t_ct, t_done, t_doneb, t_rel, t_relb) are labelled the same way, so the extracted netlist keeps their names even where LVS fails. They are no ports.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -36,7 +36,7 @@ From top to bottom, the cell contains:
 | delay MIM row | Ch left and Cl right of the axis, with a dummy MIM at both ends |
 | matched mirror rows | the charge units MCU0 to MCU2 around the local vbp diode MPD and its copy MBP, then the discharge units MDU0 to MDU6 around the local vbn diode MND and the vbn unit MBN, each unit of the row's own size with dummies of the same size |
 | timer rows | every device that no plan names, PMOS and NMOS apart, in schematic order and cut into rows of about 50 um |
-| sense rows | the devices on the timer capacitor (t_ct), the sw divider (t_swx) and the clear (t_clear) |
+| sense rows | the devices on the timer capacitor (t_ct), the sw divider (t_swx) and the clear (t_clear), with the divider's preset and restore PMOS (MPswp, MPswg) at the end of the PMOS row, where their wiring moved t_ct's least |
 | timer MIM row | CSG and CSW left, CT and CBP right, with a dummy MIM at both ends |
 
 The devices that only one side has (the hold keeper of the high side, the lag inverters of the low side) sit next to the axis, because the lag inverters drive their nets with a 0.7 um NMOS. The side with the narrower group of such devices starts further out, so that the shared devices still mirror exactly about the axis. Dummy devices and dummy MIMs have all their terminals on vdrv (PMOS) or vss (NMOS, resistors, MIMs), so that LVS drops them.
@@ -59,7 +59,7 @@ Run: `signoff run signoff/core.toml` on the final layout, capacitance only. Its 
 | Check | level_shifter | dead_time |
 |---|---|---|
 | DRC, KLayout and Magic | no violation | no violation |
-| LVS | 44 devices and 9 ports match | 191 devices and 13 ports match |
+| LVS | 44 devices and 9 ports match | 193 devices and 13 ports match |
 | planted fault (Ch top plate open) | | caught by LVS (h_rc split in two) |
 
 The dead-time bench (benches/dead_time.sp) is the macro's own duty bench at 50% duty, so that dead_time is driven by the level shifter and the bias cell, loaded by both buffers, and sees gl and sw from the real power stage and coil. Every edge is taken between vdrv/2 points. The turn-off rows judge the turn-off path alone, because the hold of the pulse-width correction and the low side's lag are part of the correction's timer offset, which the duty-error budget carries. The bench also prints the whole turn-off edges, the hold and the lag, and no row judges them.
@@ -81,13 +81,13 @@ The figures below come from that run of `signoff run signoff/core.toml`, on the 
 
 | Corner | path_hs | path_ls | on_hs | on_ls | off_hs | off_ls | hold | lag |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.130 | 0.149 | 0.701 | 0.753 | 1.443 | 1.210 | 0.859 | 0.895 |
-| slow_cold | 0.137 | 0.163 | 0.806 | 0.837 | 1.699 | 1.332 | 1.058 | 0.970 |
-| slow_hot | 0.188 | 0.219 | 0.925 | 1.004 | 1.741 | 1.693 | 0.921 | 1.234 |
-| fast_cold | 0.096 | 0.109 | 0.534 | 0.566 | 1.174 | 0.917 | 0.750 | 0.691 |
-| fast_hot | 0.132 | 0.146 | 0.621 | 0.682 | 1.123 | 1.175 | 0.566 | 0.879 |
+| typical | 0.130 | 0.150 | 0.702 | 0.754 | 1.445 | 1.211 | 0.861 | 0.895 |
+| slow_cold | 0.137 | 0.164 | 0.807 | 0.837 | 1.706 | 1.333 | 1.065 | 0.970 |
+| slow_hot | 0.188 | 0.220 | 0.926 | 1.005 | 1.731 | 1.694 | 0.911 | 1.234 |
+| fast_cold | 0.096 | 0.109 | 0.535 | 0.566 | 1.178 | 0.917 | 0.754 | 0.691 |
+| fast_hot | 0.132 | 0.147 | 0.622 | 0.683 | 1.119 | 1.176 | 0.561 | 0.879 |
 
-Both turn-off paths meet 0.15 ns at typical and 0.3 ns at every corner, and both turn-on edges lie inside their windows at every corner. The margin is smallest on the low side's path at typical, 0.149 ns against 0.15 ns. The low side's path is still 0.01 to 0.03 ns slower than the high side's.
+Both turn-off paths meet 0.15 ns at typical and 0.3 ns at every corner, and both turn-on edges lie inside their windows at every corner. The margin is smallest on the low side's path at typical, 0.1498 ns against 0.15 ns. The low side's path is still 0.01 to 0.03 ns slower than the high side's.
 
 The level shifter's delays in the same run are 0.324 ns (rising) and 0.316 ns (falling) at typical, against 0.35 ns, and at most 0.467 ns (rising, slow_hot) over the corners, against 0.9 ns.
 

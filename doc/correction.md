@@ -73,35 +73,35 @@ Duty bench on the extracted core with the gh sense, from one run of `signoff run
 
 | Corner | Duty | Duty error | Delay rise | Delay fall | Dead time rise | Dead time fall | Crossings | Valley | Peak |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 10% | +0.31% | 2.61 | 2.67 | 0.63 | 0.41 | 2 | -48 | 0.33 |
-| typical | 50% | +0.53% | 2.29 | 2.39 | 0.56 | 0.76 | 2 | -404 | 0.65 |
-| typical | 90% | +0.60% | 2.38 | 2.50 | 0.35 | 0.77 | 2 | -122 | 0.27 |
-| slow_cold | 10% | +0.95% | 3.36 | 3.11 | 0.72 | 0.42 | 4 | -42 | 0.32 |
-| slow_cold | 50% | +1.17% | 2.56 | 2.79 | 0.67 | 0.86 | 2 | -364 | 0.61 |
-| slow_cold | 90% | +1.56% | 2.60 | 2.91 | 0.43 | 0.87 | 2 | -83 | 0.25 |
-| slow_hot | 10% | +3.71% | 3.38 | 4.13 | 0.80 | 0.59 | 2 | -62 | 0.37 |
-| slow_hot | 50% | -0.64% | 3.12 | 2.99 | 0.77 | 1.06 | 2 | -347 | 0.59 |
-| slow_hot | 90% | -0.52% | 3.48 | 3.38 | 0.41 | 1.02 | 2 | -135 | 0.26 |
-| fast_cold | 10% | -0.24% | 1.98 | 1.94 | 0.47 | 0.54 | 2 | -64 | 0.34 |
-| fast_cold | 50% | +0.85% | 1.75 | 1.92 | 0.42 | 0.55 | 2 | -451 | 0.71 |
-| fast_cold | 90% | +0.67% | 1.84 | 1.98 | 0.42 | 0.58 | 2 | -130 | 0.28 |
-| fast_hot | 10% | +0.11% | 2.50 | 2.52 | 0.55 | 0.41 | 2 | -59 | 0.35 |
-| fast_hot | 50% | -0.84% | 2.21 | 2.04 | 0.49 | 0.69 | 2 | -438 | 0.70 |
-| fast_hot | 90% | -0.94% | 2.28 | 2.09 | 0.30 | 0.72 | 2 | -173 | 0.30 |
+| typical | 10% | +0.30% | 2.61 | 2.67 | 0.63 | 0.42 | 2 | -48 | 0.33 |
+| typical | 50% | +0.54% | 2.29 | 2.39 | 0.56 | 0.76 | 2 | -404 | 0.65 |
+| typical | 90% | +0.63% | 2.38 | 2.51 | 0.35 | 0.77 | 2 | -121 | 0.27 |
+| slow_cold | 10% | +0.92% | 3.36 | 3.11 | 0.72 | 0.43 | 4 | -42 | 0.32 |
+| slow_cold | 50% | +1.20% | 2.56 | 2.80 | 0.67 | 0.86 | 2 | -364 | 0.61 |
+| slow_cold | 90% | +1.55% | 2.60 | 2.91 | 0.43 | 0.87 | 2 | -87 | 0.24 |
+| slow_hot | 10% | +3.72% | 3.39 | 4.13 | 0.80 | 0.59 | 2 | -61 | 0.37 |
+| slow_hot | 50% | -0.69% | 3.12 | 2.99 | 0.77 | 1.06 | 2 | -346 | 0.59 |
+| slow_hot | 90% | -0.46% | 3.48 | 3.39 | 0.40 | 1.03 | 2 | -135 | 0.25 |
+| fast_cold | 10% | -0.23% | 1.98 | 1.94 | 0.47 | 0.54 | 2 | -64 | 0.34 |
+| fast_cold | 50% | +0.86% | 1.75 | 1.92 | 0.42 | 0.55 | 2 | -451 | 0.71 |
+| fast_cold | 90% | +0.68% | 1.84 | 1.98 | 0.42 | 0.58 | 2 | -130 | 0.28 |
+| fast_hot | 10% | +0.09% | 2.50 | 2.52 | 0.55 | 0.41 | 2 | -58 | 0.35 |
+| fast_hot | 50% | -0.87% | 2.21 | 2.03 | 0.49 | 0.69 | 2 | -439 | 0.70 |
+| fast_hot | 90% | -0.97% | 2.28 | 2.09 | 0.30 | 0.72 | 2 | -174 | 0.30 |
 
-The duty error is within -0.94% to +1.56% at fourteen of fifteen points and +3.71% at slow_hot and 10%, where it misses the 3% limit.
+The duty error is within -0.97% to +1.55% at fourteen of fifteen points and +3.72% at slow_hot and 10%, where it misses the 3% limit.
 sw crosses vin/2 four times in a period at slow_cold and 10%, and twice everywhere else.
 Both misses are in signoff/pending, with the attempts on them.
-The drive current at typical and 50% is 6.35 mA.
+The drive current at typical and 50% is 6.33 mA.
 
 On the schematic with the same sizes, before gh was sensed, slow_hot and 10% gave -1.04% with two crossings (`signoff sim signoff/samdriv.toml duty --corner slow_hot --at duty=0.1 --samples 0 --schematic`).
 The wiring of the drawn core lengthens the release chain and the turn-off of hs_on, so every sw pulse at low duty comes out longer.
 
-The averaged output against duty is recorded in "Averaged output against duty", sections "Results with the pulse-width correction" (schematic), "Results on the extracted core, before the gh sense" and "Results on the extracted core of the final design".
-On the extracted core of the final design its endpoint figure is 1.22 to 1.97% at four corners and 4.09% at slow_hot, where the averaged sw is flat from 10% to 13% duty, because the sw pulse there is set by the high side's turn-on and the release and not by pwm (see Hazards).
+The averaged output against duty is recorded in "Averaged output against duty", sections "Results with the pulse-width correction" (schematic), "Results on the extracted core, before the gh sense" and "Results on the extracted core of the final design", which is the design before the sw sense's preset and restore; `make linearity` has not been rerun since.
+On that design its endpoint figure is 1.22 to 1.97% at four corners and 4.09% at slow_hot, where the averaged sw is flat from 10% to 13% duty, because the sw pulse there is set by the high side's turn-on and the release and not by pwm (see Hazards).
 
 ## Hazards
 
 - At low duty the high side's request can go off before the charge starts, so the release waits for sw and, since dead_time senses gh, for the high side to conduct, and every pulse comes out the same width, whatever the pwm width. On the schematic this happened at slow_hot and 10% to 12% duty, with pulses of about 2.4 ns. On the extracted core, before the gh sense, the averaged output was flat from 10% to 12% at typical, slow_cold and fast_hot and from 10% to 15% at slow_hot, and on the final design it is flat from 10% to 13% at slow_hot (see "Averaged output against duty"). The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path. In a trial on the schematic of an earlier state, a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
-- A lone 1 ns pwm pulse is held to 1.37 ns at sw at fast_cold, 1.74 ns at typical, 1.77 ns at fast_hot, 1.81 ns at slow_cold and 2.33 ns at slow_hot (pulse bench on the extracted core, the signoff run above).
-- The sw sense divider holds no DC level of its own, and every hold ends on its trip. It is preset high with both channels off, so an enable into any output voltage gives a first pulse that follows pwm. After a bench's operating point it can still start at 0 V with sw high; MPswg then restores it within tens of nanoseconds (benches/sense_start.sp), and the high side stays on until it does. The same happens when the low side saturates under a reverse coil current of about 1 A or more, as after an enable at 50% duty into an output at vin, because the divider's reset then ends with sw near 2.5 V and not at pgnd.
+- A lone 1 ns pwm pulse is held to 1.37 ns at sw at fast_cold, 1.75 ns at typical, 1.76 ns at fast_hot, 1.81 ns at slow_cold and 2.33 ns at slow_hot (pulse bench on the extracted core, the signoff run above).
+- The sw sense divider holds no DC level of its own, and every hold ends on its trip. Before it was preset with both channels off, an enable with pwm high into a charged output missed the trip and held the high side on to the end of the run (doc/failures/dead_time-sense-reset-idle.md). An operating point can still leave it at 0 V with sw high and the hold closed; benches/sense_start.sp starts the duty bench so, and at the five corners and 10%, 50% and 90% duty its figures at clocks 11 and 12 equal the duty bench's within 0.03% of duty error (runs by hand, extracted core). A missed trip also follows when the low side saturates under a reverse coil current of about 1 A or more, because the divider's reset then ends with sw near 2.5 V and not at pgnd: in enables into an output at vin at 10% and 50% duty (runs by hand), a pulse was held until MPswg tripped the sense, the high side's longest on-time reaching 29.7 ns (fast_hot, 10%), 32.1 ns (fast_hot, 50%) and 38.4 ns (typical, 50%).

@@ -5,7 +5,7 @@ You drive it with a 1.8 V PWM signal, and it switches a 3.0 to 3.6 V supply onto
 The coil and an output capacitor of 100 nF, which you provide, complete the converter.
 Nothing in the macro is trimmed.
 
-From 10% to 90% duty, the duty cycle at the switching node follows pwm within 0.6% at typical and within 1.6% at every corner but one (slow_hot at 10% duty, where it is 3.71% long).
+From 10% to 90% duty, the duty cycle at the switching node follows pwm within 0.63% at typical and within 1.6% at every corner but one (slow_hot at 10% duty, where it is 3.72% long).
 The dead time of each edge is 0.30 to 1.06 ns and the propagation delay 1.75 to 4.13 ns over the corners.
 At low duty the coil current is too weak to swing sw before the high side turns on, so the dead-time generator measures how late each rising edge of sw is and stretches the same sw pulse by a share of that lateness.
 A wake-up sequencer holds both switches off for six clocks after en rises while the bias starts, and a vdd-absent hold in the level shifter keeps both switches off while vdd is missing.
@@ -81,24 +81,27 @@ The duty bench loads sw with the coil model into 100 nF and a 100 mA sink, start
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| duty_error_typical | Duty error magnitude, pwm to sw, 10%, 50% and 90% duty, typical | 0.31 | 0.53 | 0.60 | at most 3 | % | extracted core | S |
-| duty_error | Duty error magnitude, every corner, 10%, 50% and 90% duty | 0.11 | 0.53 | 3.71 | at most 3 | % | extracted core | S |
-| duty_error_mismatch | Duty error magnitude, 10 mismatch samples, typical, 50% | 0.37 | | 0.85 | at most 3 | % | extracted core | S |
+| duty_error_typical | Duty error magnitude, pwm to sw, 10%, 50% and 90% duty, typical | 0.30 | 0.54 | 0.63 | at most 3 | % | extracted core | S |
+| duty_error | Duty error magnitude, every corner, 10%, 50% and 90% duty | 0.09 | 0.54 | 3.72 | at most 3 | % | extracted core | S |
+| duty_error_mismatch | Duty error magnitude, 10 mismatch samples, typical, 50% | 0.42 | | 0.78 | at most 3 | % | extracted core | S |
 | delay_rise | Propagation delay, pwm rising to sw rising | 1.75 | 2.29 | 3.48 | at most 5 | ns | extracted core | S |
 | delay_fall | Propagation delay, pwm falling to sw falling | 1.92 | 2.39 | 4.13 | at most 5 | ns | extracted core | S |
 | delay_rise_stretch | Propagation delay, rising, stretch goal | 1.75 | 2.29 | 3.48 | at most 3 | ns | extracted core | S |
 | delay_fall_stretch | Propagation delay, falling, stretch goal | 1.92 | 2.39 | 4.13 | at most 3 | ns | extracted core | S |
 | dead_time_rise | Dead time before sw rises, gl at 1.0 V to gh at vin - 1.0 V | 0.30 | 0.56 | 0.80 | 0.2 to 1.5 | ns | extracted core | S |
 | dead_time_fall | Dead time before sw falls, gh at vin - 1.0 V to gl at 1.0 V | 0.41 | 0.76 | 1.06 | 0.2 to 1.5 | ns | extracted core | S |
-| dead_time_rise_mismatch | Rising dead time, 10 mismatch samples, typical, 50% | 0.556 | | 0.573 | 0.2 to 1.5 | ns | extracted core | S |
-| dead_time_fall_mismatch | Falling dead time, 10 mismatch samples, typical, 50% | 0.750 | | 0.768 | 0.2 to 1.5 | ns | extracted core | S |
-| drive_current | Gate-drive supply current, vdrv and vdd, 50% duty, typical | | 6.35 | | at most 14 | mA | extracted core | S |
-| power_down | Power-down current, all supplies, en low, 105 C, at the typical, slow_hot and fast_hot corners | 0.12 | 0.28 | 0.96 | at most 20 | uA | extracted core | S, D |
-| wake_up | en rising to the first sw edge | 151 | 152 | 153 | at most 200 | ns | extracted core | S, K |
-| bias_start | en rising to settled bias | 28.7 | 37.4 | 38.8 | at most 120 | ns | extracted core | S, K |
-| short_pulse | Width at sw of a lone 1 ns pwm pulse, stretch goal | 1.37 | 1.74 | 2.33 | at least 0.5 | ns | extracted core | S |
-| nonlinearity | Averaged output nonlinearity, 10% to 90% duty, share of vin | 0.73 | 0.82 | 5.29 | at most 1 | % | model | M |
-| model_agreement | Model against transistors, averaged output at 50% duty, share of vin, typical | | 0.06 | | at most 2 | % | model and extracted core | A |
+| dead_time_rise_mismatch | Rising dead time, 10 mismatch samples, typical, 50% | 0.549 | | 0.574 | 0.2 to 1.5 | ns | extracted core | S |
+| dead_time_fall_mismatch | Falling dead time, 10 mismatch samples, typical, 50% | 0.740 | | 0.772 | 0.2 to 1.5 | ns | extracted core | S |
+| drive_current | Gate-drive supply current, vdrv and vdd, 50% duty, typical | | 6.33 | | at most 14 | mA | extracted core | S |
+| power_down | Power-down current, all supplies, en low, 105 C, at the typical, slow_hot and fast_hot corners | 0.12 | 0.28 | 0.96 | at most 20 | uA | extracted core | S |
+| wake_up | en rising to the first sw pulse that follows pwm, 10% duty, discharged output | 151 | 152 | 153 | at most 200 | ns | extracted core | S |
+| wake_charged | en rising to the first sw pulse that follows pwm, output charged to the 50% level, pwm rising with the releasing clk edge, 10% and 50% duty | 141.8 | 142.7 | 162.2 | at most 200 | ns | extracted core | S |
+| wake_charged_on_10 | Longest high-side on-time after run rises in that wake-up, 10% duty | 1.57 | 1.57 | 2.12 | at most 7 | ns | extracted core | S |
+| wake_charged_on_50 | Longest high-side on-time after run rises in that wake-up, 50% duty | 9.10 | 9.56 | 9.77 | at most 15 | ns | extracted core | S |
+| bias_start | en rising to settled bias | 28.7 | 37.4 | 38.8 | at most 120 | ns | extracted core | S |
+| short_pulse | Width at sw of a lone 1 ns pwm pulse, stretch goal | 1.37 | 1.75 | 2.33 | at least 0.5 | ns | extracted core | S |
+| nonlinearity | Averaged output nonlinearity, 10% to 90% duty, share of vin | 0.72 | 0.84 | 5.38 | at most 1 | % | model | S |
+| model_agreement | Model against transistors, averaged output at 50% duty, share of vin, typical | | 0.057 | | at most 2 | % | model and extracted core | S |
 | sequencer_bench | Sequencer self-checking bench, failed checks of 1277 | | 0 | | 0 | | RTL in Icarus, with the model | Q |
 | sequencer_reset | Sequencer reset test, unknown outputs in 111 samples | | 0 | | 0 | | RTL in Icarus | Q |
 | sequencer_setup | Sequencer setup slack, slow and fast corners, 5% derate | 14.40 | | 15.46 | at least 0 | ns | routed layout, OpenSTA | F |
@@ -106,23 +109,23 @@ The duty bench loads sw with the coil model into 100 nF and a 100 mA sink, start
 | sequencer_routing | Sequencer routing violations | | 0 | | 0 | | routed layout | F |
 | ron_hs | High-side switch on-resistance, gh at 0 V, 100 mA, typical | | 0.689 | | at most 0.7 | ohm | schematic | R |
 | ron_ls | Low-side switch on-resistance, gl at vdrv, 100 mA, typical | | 0.697 | | at most 0.7 | ohm | schematic | R |
-| steady_valley | Coil valley, clocks 11 and 12 against 38 and 39, 10% to 90%, typical and slow_hot | | 0.22 | 1.27 | at most 5 | mA | extracted core | S |
-| steady_duty | sw duty, clocks 11 and 12 against 38 and 39, 10% to 90%, typical and slow_hot | | 0.010 | 0.031 | at most 0.2 | % | extracted core | S |
-| disable_off | en falling inside the correction's hold at 10% duty, to gh within 0.5 V of vin | 1.59 | 2.21 | 3.66 | at most 5 | ns | extracted core | S |
+| steady_valley | Coil valley, clocks 11 and 12 against 38 and 39, 10% to 90%, typical and slow_hot | | 0.17 | 0.60 | at most 5 | mA | extracted core | S |
+| steady_duty | sw duty, clocks 11 and 12 against 38 and 39, 10% to 90%, typical and slow_hot | | 0.036 | 0.111 | at most 0.2 | % | extracted core | S |
+| disable_off | en falling inside the correction's hold at 10% duty, to gh within 0.5 V of vin | 1.59 | 2.21 | 3.64 | at most 5 | ns | extracted core | S |
 | coil_peak_disable | Coil peak when en falls inside the correction's hold | | | 0.61 | under 1 | A | extracted core | S |
-| coil_peak_duty | Coil peak in steady state, 10% to 90% duty | 0.25 | 0.65 | 0.71 | under 1 | A | extracted core | S |
-| coil_peak_wake | Coil peak from a discharged output at 10% duty | 0.37 | 0.40 | 0.46 | under 1 | A | extracted core | S, K |
+| coil_peak_duty | Coil peak in steady state, 10% to 90% duty | 0.24 | 0.65 | 0.71 | under 1 | A | extracted core | S |
+| coil_peak_wake | Coil peak from a discharged output at 10% duty | 0.37 | 0.40 | 0.46 | under 1 | A | extracted core | S |
 | sw_crossings | 50% crossings of sw in each period | 2 | 2 | 4 | exactly 2 | | extracted core | S |
-| dead_time_rise_mismatch_fast | Rising dead time, 10 mismatch samples, fast_hot, 90% | 0.299 | | 0.304 | 0.2 to 1.5 | ns | extracted core | S |
-| powerup_gh | gh below vin with vdd absent, vdrv past 3.0 V, every start state of the latches | 0.053 | 0.067 | 0.083 | at most 500 | mV | extracted core | S, U |
-| powerup_gl | gl with vdd absent, vdrv past 3.0 V, every start state of the latches | 0.0075 | 0.010 | 0.016 | at most 500 | mV | extracted core | S, U |
-| powerup_coil | Largest coil current in that power-up | 0.48 | 1.61 | 1.74 | at most 10 | mA | extracted core | S, U |
-| powerup_hold | Shifter rails and side latches from their off state with vdd absent | 0.00086 | 0.0014 | 0.0079 | at most 500 | mV | extracted core | S, U |
+| dead_time_rise_mismatch_fast | Rising dead time, 10 mismatch samples, fast_hot, 90% | 0.2985 | | 0.302 | 0.2 to 1.5 | ns | extracted core | S |
+| powerup_gh | gh below vin with vdd absent, vdrv past 3.0 V, every start state of the latches | 0.053 | 0.067 | 0.083 | at most 500 | mV | extracted core | S |
+| powerup_gl | gl with vdd absent, vdrv past 3.0 V, every start state of the latches | 0.0076 | 0.010 | 0.016 | at most 500 | mV | extracted core | S |
+| powerup_coil | Largest coil current in that power-up | 0.49 | 1.57 | 1.81 | at most 10 | mA | extracted core | S |
+| powerup_hold | Shifter rails and side latches from their off state with vdd absent | 0.00086 | 0.0014 | 0.0079 | at most 500 | mV | extracted core | S |
 
 For the sequencer's slack rows, Min is the worse corner and Max the better (slow for setup, fast for hold).
-Three rows are missed and stand on the sign-off's open list: the duty error at slow_hot and 10% duty (+3.71%), four crossings of sw in a period at slow_cold and 10% (both on the extracted core), and the nonlinearity, which the model gives as 0.82% at typical, 0.73% at fast_cold and 1.37%, 5.29% and 1.69% at slow_cold, slow_hot and fast_hot.
+Three rows are missed and stand on the sign-off's open list: the duty error at slow_hot and 10% duty (+3.72%), four crossings of sw in a period at slow_cold and 10% (both on the extracted core), and the nonlinearity, which the model gives as 0.84% at typical, 0.72% at fast_cold and 1.43%, 5.38% and 1.71% at slow_cold, slow_hot and fast_hot.
 The delay stretch goals of 3 ns are missed at slow_hot (3.48 and 4.13 ns), and gate nothing.
-The signed duty error spreads from -0.94% to +3.71%, and from -0.94% to +1.56% at the fourteen other points.
+The signed duty error spreads from -0.97% to +3.72%, and from -0.97% to +1.55% at the fourteen other points.
 The runs are these:
 
 | Run | Command | Record |
@@ -139,10 +142,10 @@ The runs are these:
 | A | `signoff sim signoff/samdriv.toml agreement --corner typical --samples 0` | "Real-number model" |
 | Q | `signoff sim signoff/samdriv.toml sequencer --corner typical --samples 0` | this datasheet |
 | F | `signoff sim signoff/samdriv.toml flow --corner typical --samples 0` | this datasheet |
+| C | `signoff sim signoff/samdriv.toml wake_charged --corner typical --samples 0 --at duty=0.1,0.5,0.9 --at start_out=0,3.3 -j 2`, and the same at slow_cold and slow_hot with start_out=0,3.0 and at fast_cold and fast_hot with start_out=0,3.6 | this datasheet |
 
-Runs K, D, U, E and W were made on the same design as run S, and run S repeats the figures of runs M, A, Q, F and R to the digits given.
-Run W repeats every duty-bench figure of run S to the digits recorded, and runs D and U repeat its worst values.
-Where a row gives two runs, the figures agree, and the second supplies the values that the first does not record.
+Runs K, D, U, E, W, L and M were made on the design before dead_time's sw sense was preset with both channels off and restored from gh, and have not been rerun since. That change moved the duty-bench figures of run S by at most 0.06% of duty error, 0.01 ns of delay or dead time and 4 mA of valley, and left run D's worst power-down current unchanged; run W's swings of sw below are quoted as that run gave them.
+Run S repeats the figures of runs A, Q, F and R to the digits given, and run C was made on the design of run S.
 
 ## Switch on-resistance
 
@@ -243,14 +246,21 @@ Start the controller at a duty of 10% or less into a discharged output, and rais
 A 50% start into an empty 100 nF output drives the coil to about 2 A, twice the specification's 1 A limit on the coil peak.
 From a 10% start the coil peaks at 0.40 A at typical and 0.46 A at most over the corners.
 
-When en rises, the bias starts at once and the sequencer holds both switches off until the seventh rising edge of clk, so that the first sw edge comes 151 to 153 ns after en.
+When en rises, the bias starts at once and the sequencer holds both switches off until the seventh rising edge of clk, so that from a 10% start into a discharged output the first sw pulse that follows pwm comes 151 to 153 ns after en.
 pwm must be running and synchronous to clk by then.
-When en falls, run falls asynchronously and the high side turns off within 3.66 ns, even inside the pulse-width correction's hold.
+When en falls, run falls asynchronously and the high side turns off within 3.64 ns, even inside the pulse-width correction's hold.
+
+You can also enable the macro into a charged output, for example after a short power-down.
+With both channels off, dead_time presets its sw sense high, so the first pulse after the release ends with its pwm pulse whatever the output's voltage.
+From the duty bench's 50% level, with pwm rising at the clk edge that releases run, the first sw pulse that follows pwm comes 141.8 to 162.2 ns after en at 10% and 50% duty, and no high-side on-time lasts longer than 2.12 ns at 10% or 9.77 ns at 50% (run S).
+The coil then carries the output's difference from the duty's level, and from the 50% level it peaks at up to 1.06 A (fast_cold, 10% duty), beyond the specification's 1 A, so restart at a duty near the output's level or let the output discharge first.
+Further from the duty's level (an output at vin with 10% or 50% duty, or at 0 V with 90%), the coil passes 1 A and the switches' drops and the low side's saturation set sw's crossings for longer than 200 ns (run C).
+With the output at vin, a saturated low side leaves sw near 2.5 V as the sw sense is reset, and one high-side pulse was then held until the sense's restore from gh tripped it, for an on-time of up to 38.4 ns (typical, 50%).
 
 ### Supply order
 
 You can bring up the supplies in any order.
-While vdrv is up and vdd is missing, the vdd-absent hold forces both channels of the level shifter off, so gh stays within 0.1 mV of vin, gl within 0.02 mV of vss, and the coil carries at most 1.74 mA (runs S and U, 1 us ramps of vin and vdrv).
+While vdrv is up and vdd is missing, the vdd-absent hold forces both channels of the level shifter off, so gh stays within 0.1 mV of vin, gl within 0.02 mV of vss, and the coil carries at most 1.81 mA (run S, 1 us ramps of vin and vdrv).
 When you power down, drop en before vdd, because on a slow fall of vdd the hold returns late (near 0 V of vdd at slow_hot) and the latches keep their last state until then.
 
 ### Switching node
@@ -276,7 +286,7 @@ The same swings cost efficiency, as the body-diode row of the efficiency table s
 ### Low duty
 
 Below about 13% duty the sw pulse can be set by the high side's turn-on and the correction's release rather than by pwm, so the averaged output is flat there at some corners (10% to 11% at typical, to 12% at slow_cold and fast_hot, to 13% at slow_hot).
-Its endpoint nonlinearity on the extracted core is 1.22% to 1.97% of vin at four corners and 4.09% at slow_hot (run L), and on the model 0.73% to 1.69% at four corners and 5.29% at slow_hot (run M), against the specification's 1% on the model.
+Its endpoint nonlinearity on the extracted core is 1.22% to 1.97% of vin at four corners and 4.09% at slow_hot (run L), and on the model 0.72% to 1.71% at four corners and 5.38% at slow_hot (run S), against the specification's 1% on the model.
 If your loop needs a linear transfer below 15%, allow for this flat range.
 
 ## Plots

@@ -133,6 +133,8 @@ signoff/pending keeps the nonlinearity row with these figures.
 
 ## Results on the extracted core of the final design
 
+This sweep and the model check after it were made before dead_time's sw sense was preset with both channels off and restored from gh, and have not been rerun since. That change moved the duty bench's figures at 10%, 50% and 90% by at most 0.06% of duty error, and the model's endpoint figure, in the sign-off run, to 0.84%, 1.43%, 5.38%, 0.72% and 1.71% at typical, slow_cold, slow_hot, fast_cold and fast_hot.
+
 dead_time now senses gh and releases the correction's hold only once the high side conducts ("dead_time: the output filter rings at low duty on the extracted core").
 The figures below come from one sweep of that design at all five corners, with the deck, duties and command lines of `make linearity` (`signoff sim signoff/samdriv.toml linearity --corner CORNER --samples 0 --at duty=0.1,...,0.9 -j 2`), five corners at once, in 45 minutes on 8 cores; level_shifter and dead_time are extracted (capacitance only), and benches/linearity.tcl read the five logs.
 The averaged sw is given in % of the corner's vin.
