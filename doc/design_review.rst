@@ -376,3 +376,9 @@ of a trial sense inverter, mirror and comparator.
      - serious
      - Reset with ls_on alone, preset high while idle, restore from gh.
      - wake_charged rows
+   * - P8
+     - The datasheet gave the power-down current without pwm and clk held
+       low, and a duty error "from 10% to 90%" from three duties.
+     - minor
+     - Both statements name their conditions.
+     - read by hand

@@ -61,7 +61,7 @@ They are the figures of `.ci/run` on a clean clone, where `signoff run signoff/s
 | Dead time, 10 mismatch samples | 0.2 to 1.5 ns | 0.549 rising, 0.740 falling | typical, 50% | met |
 | Dead time rising, 10 mismatch samples at fast_hot, 90% | 0.2 to 1.5 ns | 0.2985 ns | fast_hot, 90% | met |
 | Gate-drive current, 50% duty | at most 14 mA | 6.33 mA | typical | met |
-| Power-down current, 105 C | at most 20 uA | 0.96 uA | fast_hot | met |
+| Power-down current, en low, pwm and clk held low, 105 C | at most 20 uA | 0.96 uA | fast_hot | met |
 | Wake-up, en to the first sw pulse that follows pwm | at most 200 ns | 153 ns | slow_hot | met |
 | Wake-up into an output charged to the 50% level, 10% and 50% duty | at most 200 ns | 162 ns | slow_hot, 50% | met |
 | High-side on-time after that wake-up, 10% duty | at most 7 ns | 2.12 ns | slow_hot | met |

@@ -5,7 +5,8 @@ You drive it with a 1.8 V PWM signal, and it switches a 3.0 to 3.6 V supply onto
 The coil and an output capacitor of 100 nF, which you provide, complete the converter.
 Nothing in the macro is trimmed.
 
-From 10% to 90% duty, the duty cycle at the switching node follows pwm within 0.63% at typical and within 1.6% at every corner but one (slow_hot at 10% duty, where it is 3.72% long).
+At 10%, 50% and 90% duty, the duties that the sign-off runs, the duty cycle at the switching node follows pwm within 0.63% at typical and within 1.6% at every corner but one (slow_hot at 10% duty, where it is 3.72% long).
+At slow_hot the sw pulse from 10% to about 13% duty is set by the correction's hold rather than by pwm (see "Low duty"), so in that range it does not follow pwm's width.
 The dead time of each edge is 0.30 to 1.06 ns and the propagation delay 1.75 to 4.13 ns over the corners.
 At low duty the coil current is too weak to swing sw before the high side turns on, so the dead-time generator measures how late each rising edge of sw is and stretches the same sw pulse by a share of that lateness.
 A wake-up sequencer holds both switches off for six clocks after en rises while the bias starts, and a vdd-absent hold in the level shifter keeps both switches off while vdd is missing.
@@ -93,7 +94,7 @@ The duty bench loads sw with the coil model into 100 nF and a 100 mA sink, start
 | dead_time_rise_mismatch | Rising dead time, 10 mismatch samples, typical, 50% | 0.549 | | 0.574 | 0.2 to 1.5 | ns | extracted core | S |
 | dead_time_fall_mismatch | Falling dead time, 10 mismatch samples, typical, 50% | 0.740 | | 0.772 | 0.2 to 1.5 | ns | extracted core | S |
 | drive_current | Gate-drive supply current, vdrv and vdd, 50% duty, typical | | 6.33 | | at most 14 | mA | extracted core | S |
-| power_down | Power-down current, all supplies, en low, 105 C, at the typical, slow_hot and fast_hot corners | 0.12 | 0.28 | 0.96 | at most 20 | uA | extracted core | S |
+| power_down | Power-down current, all supplies, en low, pwm and clk held low, 105 C, at the typical, slow_hot and fast_hot corners | 0.12 | 0.28 | 0.96 | at most 20 | uA | extracted core | S |
 | wake_up | en rising to the first sw pulse that follows pwm, 10% duty, discharged output | 151 | 152 | 153 | at most 200 | ns | extracted core | S |
 | wake_charged | en rising to the first sw pulse that follows pwm, output charged to the 50% level, pwm rising with the releasing clk edge, 10% and 50% duty | 141.8 | 142.7 | 162.2 | at most 200 | ns | extracted core | S |
 | wake_charged_on_10 | Longest high-side on-time after run rises in that wake-up, 10% duty | 1.57 | 1.57 | 2.12 | at most 7 | ns | extracted core | S |
@@ -248,6 +249,7 @@ From a 10% start the coil peaks at 0.40 A at typical and 0.46 A at most over the
 
 When en rises, the bias starts at once and the sequencer holds both switches off until the seventh rising edge of clk, so that from a 10% start into a discharged output the first sw pulse that follows pwm comes 151 to 153 ns after en.
 pwm must be running and synchronous to clk by then.
+The power-down current holds with pwm and clk held low, and a clk or pwm left running while en is low adds its switching current.
 When en falls, run falls asynchronously and the high side turns off within 3.64 ns, even inside the pulse-width correction's hold.
 
 You can also enable the macro into a charged output, for example after a short power-down.
