@@ -285,8 +285,8 @@ def timer(sh, y):
     sh.label(x + 20, y, "vdrv")
     sh.label(x + 20, y + ROW, "t_swx")
     x += COLUMN + GAP
-    d.draw(("p", "MPswg", "gh", PULL_W, PULL_L, "%s x %s um, 5 to 14 uA: restores a missed trip within 65 ns, and "
-            "moves t_swx by under 15 mV in the 0.5 ns that the release waits for sw at slow_hot and 10%%"
+    d.draw(("p", "MPswg", "gh", PULL_W, PULL_L, "%s x %s um, 5 to 14 uA: by its current, lifts t_swx from 0 V to its trip in about 65 ns "
+            "at slow_hot, and by under 15 mV in the 0.5 ns that the release waits for sw there at 10%%"
             % (fmt(PULL_W), fmt(PULL_L))), x, y, "vdrv", "t_swx")
     sh.label(x + 20, y, "vdrv")
     sh.label(x + 20, y + ROW, "t_swx")

@@ -104,4 +104,4 @@ On that design its endpoint figure is 1.22 to 1.97% at four corners and 4.09% at
 
 - At low duty the high side's request can go off before the charge starts, so the release waits for sw and, since dead_time senses gh, for the high side to conduct, and every pulse comes out the same width, whatever the pwm width. On the schematic this happened at slow_hot and 10% to 12% duty, with pulses of about 2.4 ns. On the extracted core, before the gh sense, the averaged output was flat from 10% to 12% at typical, slow_cold and fast_hot and from 10% to 15% at slow_hot, and on the final design it is flat from 10% to 13% at slow_hot (see "Averaged output against duty"). The lag of the low side's turn-off delays sw's rise and widens that range. The sw pulse there also depends on the speed of the release path. In a trial on the schematic of an earlier state, a 4 um pull-up on t_swdone (against 1 um) took the duty error at slow_hot and 10% from +2.08% to -0.41%, because the shorter pulse weakened the valley from -46 to -29 mA and the node no longer swung before the high side turned on.
 - A lone 1 ns pwm pulse is held to 1.37 ns at sw at fast_cold, 1.75 ns at typical, 1.76 ns at fast_hot, 1.81 ns at slow_cold and 2.33 ns at slow_hot (pulse bench on the extracted core, the signoff run above).
-- The sw sense divider holds no DC level of its own, and every hold ends on its trip. Before it was preset with both channels off, an enable with pwm high into a charged output missed the trip and held the high side on to the end of the run (doc/failures/dead_time-sense-reset-idle.md). An operating point can still leave it at 0 V with sw high and the hold closed; benches/sense_start.sp starts the duty bench so, and at the five corners and 10%, 50% and 90% duty its figures at clocks 11 and 12 equal the duty bench's within 0.03% of duty error (runs by hand, extracted core). A missed trip also follows when the low side saturates under a reverse coil current of about 1 A or more, because the divider's reset then ends with sw near 2.5 V and not at pgnd: in enables into an output at vin at 10% and 50% duty (runs by hand), a pulse was held until MPswg tripped the sense, the high side's longest on-time reaching 29.7 ns (fast_hot, 10%), 32.1 ns (fast_hot, 50%) and 38.4 ns (typical, 50%).
+- The sw sense divider holds no DC level of its own, and every hold ends on its trip. Before it was preset with both channels off, an enable with pwm high into a charged output missed the trip and held the high side on to the end of the run (doc/failures/dead_time-sense-reset-idle.md). An operating point can still leave it at 0 V with sw high and the hold closed; benches/sense_start.sp starts the duty bench so, and at the five corners and 10%, 50% and 90% duty its edges at clocks 11 and 12 follow pwm with delays of at most 4.12 ns and two crossings a period, within 0.16% of duty error of the duty bench's own figures (runs by hand, extracted core; the largest differences are at 10%, where this bench starts in an on-time rather than an off-time). A missed trip also follows when the low side saturates under a reverse coil current of about 1 A or more, because the divider's reset then ends with sw near 2.5 V and not at pgnd: in enables into an output at vin at 10% and 50% duty (runs by hand), a pulse was held until MPswg tripped the sense, the high side's longest on-time reaching 29.7 ns (fast_hot, 10%), 32.1 ns (fast_hot, 50%) and 38.4 ns (typical, 50%).
